@@ -1,0 +1,105 @@
+=============================
+sehcells design review record
+=============================
+
+The library's plan was reviewed before any cell was drawn, and the ten findings of that review are kept here with the fix that the plan adopted and the test or run that guards each one. A second review of the plan raised three more cases, which are tracked in Section 2. The source is the document "Design review of the sehcells architecture", Section 1.
+
+1 Findings of the design review
+===============================
+
+Findings R1, R2, R3, R4 and R10 are of high severity and the others of medium severity. The table below gives each finding with its failing case, the fix, and the test or run that covers it. A part named "later issue" does not exist yet, and its row stays on signoff/pending until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The slave fed P2-P3 and N2-N3 from QI, which follows the isolated DH. In a Type-I model at tt with L = 0, CNF high and a 1 shifted in, NDH fell within 0.5 ns of the falling CK edge and SCO_PDH reached 0 by 3 ns, so the next cell captured L instead of S.
+     - high
+     - A slave takes its PDH and NDH hold path from the S side. CNF release must work at either CK level, or the enable becomes "CK & !CNF" with its constraints stated.
+     - scan-shift and release schematic benches of sedff_t1_1 and sedff_p2_1, and the planted fault slave_feedback_from_qi (later issue, with sedff_t1_1)
+   * - R2
+     - Current was pulled out of any node holding 1, PDH included. PDH holding 1 then upset at 2 to 5 fC, against 200 to 500 fC for a physical PDH strike and 10 to 20 fC for DH, so the worst charge and the Type-I against Proposed-II ordering were wrong.
+     - high
+     - The strike direction follows the diffusion of the node. The harmless direction is reported as above 1000 fC after one run.
+     - unit test of the polarity table with PDH holding 1, and the critical-charge report of sehlat_1 (critical-charge bench, later issue)
+   * - R3
+     - At 1 s per run the plan needed about 420 CPU-minutes against the 100 budgeted, about 280 minutes of wall time on 2 cores. ngspice also ran two threads with OMP_NUM_THREADS=1.
+     - high
+     - The budget is counted in runs. Searches run inside one ngspice session started from .ic, the bisection is logarithmic and ceiling-first in 10 steps, the master is struck only in the study run, Monte Carlo uses 20 samples, and every run folder sets ``num_threads=1``.
+     - unit test of the planned runs per stage (with the critical-charge and Monte Carlo benches, later issue), and the stage times that .ci/run prints
+   * - R4
+     - Sign-off re-simulates a scalar constraint with its own edge of about 50 ps. On sg13g2_sdfbbp_1 the SCE hold is -0.208 ns at 0.641 ns but -0.104 ns at 50 ps, so a scalar taken at mid slew is too short.
+     - high
+     - Constraints are tables, 2 by 2 for the SE pair, the SCI pair and CNF, and 3 by 3 for D.
+     - the sign-off arcs check, and a unit test that every constraint group has both slew axes (characteriser, next issue)
+   * - R5
+     - Interpolating 25 points of sg13g2_dfrbp_1 gives 256.0 ps for CLK to Q_N fall at 0.0966 ns and 0.0234 pF, where the kit's tables give 275.7 ps (7.2 % fast). Sign-off compares only at grid points.
+     - medium
+     - The kit's 7 by 7 index, and one mid-point check per arc family.
+     - mid-point check on sedff_p2_1 (characteriser, later issue)
+   * - R6
+     - The ntap strip and VDD rail cross the whole cell at mid height, so only the supplies joined the two halves. A flip-flop in one half would need about 174 um2, 2.5 times sg13g2_sdfrbp_1.
+     - medium
+     - Crossing columns, each with a 0.48 um gap in the ntap Activ and a poly stick under the VDD rail.
+     - stick-compiler unit test with poly across an uncut tap, and the drc and lvs checks of sehlat_1, which is drawn with a crossing
+   * - R7
+     - Only 32 of 128 input vectors have SE unlike SEB and equal SCI inputs. On the others Verilog gives X and Liberty a level, and the transistors differ from both (SE = SEB = 1, D = 0, SCI = 1 stores 0 where Liberty says 1).
+     - medium
+     - ``legal = "(SE ^ SEB) & !(SCI_PDH ^ SCI_NDH)"`` in the sign-off configuration.
+     - sign-off logic check of sedff_t1_1 at tt and ss (later issue)
+   * - R8
+     - At ss every node but DH survived 1000 fC. Pair curves had no end point, the bracket passed trivially, and a wrong-node fault between two such nodes changed nothing.
+     - medium
+     - "above 1000 fC" and "below 0.1 fC" are carried as censored results, pair curves are drawn only from a finite first node, and the wrong-node patch moves the source from DH to PDH.
+     - unit tests with a fake simulator that fails at the floor and one that passes at the ceiling, and the fault wrong_injection_node (critical-charge bench, later issue)
+   * - R9
+     - With CNF high at ss and 125 C, leakage moved DH until Q crossed 50 % after about 19 us (3.6 us with 1 nA injected). A 1000-cell chain at 50 MHz keeps CNF high for 20 us.
+     - medium
+     - Retention runs with CNF low on every cell and with CNF high on sedff_t2_1 and sedff_ref_1. The scan-hold bench reports the longest CNF-high time for the datasheet.
+     - scan-hold bench at ss on sedff_t1_1, sedff_p1_1, sedff_p2_1 and sedff_p2_2 (later issue)
+   * - R10
+     - The critical-charge bench took 58 to 103 minutes per corner against sign-off's 30-minute bench limit. A reused seed makes every sample identical, which sign-off reports as an error, so that fault could never count as caught.
+     - high
+     - wrong_injection_node and reused_seed are command faults on the project's bracket and spread checks, cut_pdh_feedback rebuilds only its cell, and the critical-charge bench runs its cells in a pool.
+     - faults stage timed on 2 cores with every fault reported as caught (planted faults, later issues)
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised the cases below, which were found without simulation. Each will be run as the shortest simulation that shows it, and its state is updated when that run is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 40 26 10
+
+   * - Case
+     - Part
+     - Failing case
+     - Suggested fix
+     - State
+   * - 1
+     - Proposed-I and Proposed-II slaves
+     - With a stored 0 and CNF low, a strike lifts PDH. N11, an NMOS with its gate on DH, can only source current into DH with Vgs at or below zero, and P11 fails in the same way for a stored 1. DH then floats as in Type-I, and no binding row sees it because qcrit_order is only reported.
+     - Pull DH up through two series PMOS gated by the complements of PDH and DH, and down through two series NMOS gated by the complements of NDH and DH. Bench DH with PDH or NDH forced wrong.
+     - open
+   * - 2
+     - struck-node table of the critical-charge bench
+     - In sehlat_1 holding 0, a strike lifting QI turns on the P2-P3 path, PDH and then NDH rise, DH falls, and P7 keeps QI high. One node flips the bit, yet QI is never struck, so the reported smallest charge can be too high.
+     - Strike QI, or the slave's equivalent feedback node, in both directions, in the bisection and in the sweep.
+     - open
+   * - 3
+     - slave hold path option with CNF-gated stacks
+     - With CNF high and CK low, the gated devices, P4 and N4 are all off, so PDH and NDH float. A paused shift can lose S, and CNF falling then loads the wrong bit into Q. sedff_t2_1 would also fail retention_scan_sedff_t2_1, since 1 nA for 5 us puts 5 fC on a floating node.
+     - Drop that option and take the hold path from an inverter on the P1 and N1 drain node in every slave. Make the scan-hold bench watch PDH and NDH as well.
+     - open
+
+3 Faults found in changes
+=========================
+
+No fault has been found in a change yet.
