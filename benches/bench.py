@@ -1,0 +1,542 @@
+# ------------------------------------------------------------------------
+# bench.py  Capture and retention benches on ngspice
+# ------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+ROOT      = Path(__file__).resolve().parent.parent
+BENCHES   = ROOT / "benches"
+LIMITS    = ROOT / "signoff" / "sehcells.limits.toml"
+BUILD     = ROOT / "build" / "bench"
+KIT       = "ihp-sg13g2"
+POOL_SIZE = 3
+
+RAMP            = 50e-12
+LOGIC_LOW       = 0.1
+LOGIC_HIGH      = 0.9
+RETENTION_LIMIT = 0.2
+LEAKAGE         = 1e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Corners and cells
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path: Path = LIMITS) -> dict:
+    if not path.is_file():
+        raise BenchError(f"corner table {path} not found")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for row in table.get("corner", []):
+        corners[row["name"]] = Corner(row["name"], f"mos_{row['process']}", float(row["vdd"]), float(row["temp"]))
+    if not corners:
+        raise BenchError(f"{path}: no [[corner]] rows")
+    return corners
+
+
+@dataclass(frozen=True)
+class Latch:
+    data: str
+    clock: str
+    output: str
+    open_level: int
+    storage: tuple = ("PDH", "NDH", "DH", "QI", "n23", "n32")
+
+    def nets(self) -> dict:
+        return {self.data: "data", self.clock: "clock", self.output: "q", "VDD": "vdd", "VSS": "vss"}
+
+
+LATCHES = {
+    "sehlat_1": Latch(data="D", clock="GATE", output="Q", open_level=1),
+}
+
+# Strike direction by node: "in" or "out", or "by_value" for nodes with
+# both diffusions, which take current in at 0 and out at 1. The second
+# field says whether the node holds the stored bit (True) or its complement.
+POLARITY = {
+    "PDH": ("in",       True),
+    "n23": ("in",       True),
+    "NDH": ("out",      True),
+    "n32": ("out",      True),
+    "DH":  ("by_value", False),
+    "QI":  ("by_value", True),
+}
+
+
+def node_value(node: str, stored: int) -> int:
+    _, same = POLARITY[node]
+    return stored if same else 1 - stored
+
+
+def strike_direction(node: str, stored: int) -> str:
+    if node not in POLARITY:
+        raise BenchError(f"no strike polarity for node {node}")
+    rule, _ = POLARITY[node]
+    if rule == "by_value":
+        return "in" if node_value(node, stored) == 0 else "out"
+    return rule
+
+
+def probe(node: str) -> str:
+    return f"xdut.{node.lower()}"
+
+
+# ------------------------------------------------------------------------
+# Netlist under test
+# ------------------------------------------------------------------------
+
+def subckt_ports(netlist: Path, cell: str) -> list:
+    """Ports of .SUBCKT cell in netlist, continuation lines joined."""
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} not found")
+    logical = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    for line in logical:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise BenchError(f"{netlist}: .SUBCKT {cell} has no ports")
+            return ports
+    raise BenchError(f"{netlist}: no .SUBCKT {cell}")
+
+
+def instance_line(netlist: Path, cell: str, nets: dict) -> str:
+    ports = subckt_ports(netlist, cell)
+    by_name = {name.upper(): net for name, net in nets.items()}
+    unknown = [port for port in ports if port.upper() not in by_name]
+    if unknown:
+        raise BenchError(f"{netlist}: port {', '.join(unknown)} of {cell} is not driven by the bench")
+    missing = sorted(set(by_name) - {port.upper() for port in ports})
+    if missing:
+        raise BenchError(f"{netlist}: {cell} lacks port {', '.join(missing)}")
+    return "xdut " + " ".join(by_name[port.upper()] for port in ports) + f" {cell}"
+
+
+# ------------------------------------------------------------------------
+# Stimulus helpers
+# ------------------------------------------------------------------------
+
+def pwl(start: float, steps: list, high: float) -> str:
+    """Piecewise-linear source from a start level and (time, level) steps."""
+    level = start
+    points = [(0.0, level)]
+    for time, new in steps:
+        if new == level:
+            continue
+        points.append((time, level))
+        points.append((time + RAMP, new))
+        level = new
+    return " ".join(f"{time:.6g} {value * high:.6g}" for time, value in points)
+
+
+def nanoseconds(value: float) -> str:
+    return f"{value * 1e9:.4g}n"
+
+
+# ------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    bench: str
+    cell: str
+    corner: Corner
+    case: str
+    deck: str
+    measures: list
+    context: dict = field(default_factory=dict)
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def models_path() -> Path:
+    return pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def render(template: str, values: dict) -> str:
+    text = (BENCHES / template).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as missing:
+        raise BenchError(f"{template}: no value for {missing}") from None
+
+
+def run_folder(run: Run, build: Path) -> Path:
+    return build / run.bench / run.cell / run.corner.name / run.case
+
+
+def prepare(run: Run, folder: Path) -> Path:
+    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"kit .spiceinit {spiceinit} not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    deck = folder / "deck.sp"
+    deck.write_text(run.deck)
+    return deck
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror\b", re.IGNORECASE)
+
+
+def ngspice(folder: Path, deck: Path, program: str = "ngspice") -> str:
+    executable = shutil.which(program)
+    if executable is None:
+        raise BenchError(f"{program} not found on PATH")
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
+    result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"{folder}: ngspice reported: {errors[0]}")
+    return result.stdout
+
+
+MEASURE_LINE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*(\S+)(.*)$", re.IGNORECASE)
+
+
+def parse_measurements(text: str, names: list) -> dict:
+    """Values of the named .meas results in ngspice batch output."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"measurement {name}: cannot read {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"measurement {name}: value {match.group(2)!r}")
+        if name in found and found[name] != value:
+            raise BenchError(f"measurement {name}: given twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"measurement {', '.join(missing)} missing from ngspice output")
+    return found
+
+
+def execute(run: Run, build: Path, program: str = "ngspice") -> dict:
+    folder = run_folder(run, build)
+    deck = prepare(run, folder)
+    try:
+        return parse_measurements(ngspice(folder, deck, program), run.measures)
+    except BenchError as error:
+        raise BenchError(f"{run.bench} {run.cell} {run.corner.name} {run.case}: {error}") from None
+
+
+def execute_all(runs: list, build: Path, jobs: int = POOL_SIZE, program: str = "ngspice") -> list:
+    jobs = max(1, min(jobs, POOL_SIZE, len(runs)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda run: execute(run, build, program), runs))
+
+
+def common_values(cell: str, corner: Corner, netlist: Path, latch: Latch, case: str) -> dict:
+    return {
+        "cell": cell,
+        "corner": corner.name,
+        "case": case,
+        "models": models_path(),
+        "section": corner.section,
+        "netlist": netlist.resolve(),
+        "temp": f"{corner.temp:g}",
+        "vdd": f"{corner.vdd:g}",
+        "instance": instance_line(netlist, cell, latch.nets()),
+    }
+
+
+def logic_level(value: float, vdd: float):
+    """1 above 90 % of VDD, 0 below 10 %, None in between."""
+    if value >= LOGIC_HIGH * vdd:
+        return 1
+    if value <= LOGIC_LOW * vdd:
+        return 0
+    return None
+
+
+# ------------------------------------------------------------------------
+# Capture bench
+# ------------------------------------------------------------------------
+
+CYCLE         = 4e-9
+CAPTURED      = (1, 0, 1, 0)
+CAPTURE_STOP  = 17e-9
+
+
+def capture_plan() -> tuple:
+    """Clock steps, data steps and (name, time, expected Q) checks.
+
+    Each cycle opens the latch with D opposite to the bit it will capture,
+    changes D while open, then turns D against the stored bit while closed.
+    """
+    clock, data, checks = [], [], []
+    for index, bit in enumerate(CAPTURED):
+        start = index * CYCLE
+        clock += [(start + 1e-9, 1), (start + 3e-9, 0)]
+        data += [(start + 0.5e-9, 1 - bit), (start + 2e-9, bit), (start + 3.5e-9, 1 - bit)]
+        checks += [
+            (f"open{index}", start + 1.9e-9, 1 - bit),
+            (f"follow{index}", start + 2.9e-9, bit),
+            (f"hold{index}", start + 4.4e-9, bit),
+        ]
+    return clock, data, checks
+
+
+def capture_runs(netlist: Path, cell: str, corners: list) -> list:
+    latch = LATCHES[cell]
+    clock, data, checks = capture_plan()
+    closed = 1 - latch.open_level
+    clock = [(time, level if latch.open_level else 1 - level) for time, level in clock]
+    runs = []
+    for corner in corners:
+        values = common_values(cell, corner, netlist, latch, "cycles")
+        values |= {
+            "clock": pwl(closed, clock, corner.vdd),
+            "data": pwl(0, data, corner.vdd),
+            "step": "10p",
+            "max_step": "20p",
+            "stop": nanoseconds(CAPTURE_STOP),
+            "measures": "\n".join(f".meas tran {name} find v(q) at={nanoseconds(time)}" for name, time, _ in checks),
+        }
+        runs.append(Run("capture", cell, corner, "cycles", render("capture.sp", values),
+                        [name for name, _, _ in checks], {"checks": checks}))
+    return runs
+
+
+def judge_capture(run: Run, measured: dict) -> dict:
+    lines, failures = [], 0
+    for name, time, expected in run.context["checks"]:
+        value = measured[name]
+        ok = logic_level(value, run.corner.vdd) == expected
+        failures += not ok
+        lines.append(f"  {name:<8} t = {time * 1e9:5.2f} ns  Q = {value:6.3f} V  expect {expected}  {'ok' if ok else 'FAIL'}")
+    return {"passed": failures == 0, "lines": lines}
+
+
+# ------------------------------------------------------------------------
+# Retention bench
+# ------------------------------------------------------------------------
+
+WRITE_OPEN    = 1e-9
+WRITE_CLOSE   = 3e-9
+DATA_FLIP     = 4e-9
+WINDOW_START  = 6e-9
+WINDOW        = 5e-6
+
+RETENTION_CASES = (("hold", 0), ("hold", 1), ("transparent", 0), ("transparent", 1))
+
+
+def movement(start: float, lowest: float, highest: float) -> float:
+    return max(highest - start, start - lowest, 0.0)
+
+
+def retention_verdict(movements: dict, vdd: float) -> dict:
+    """Margin per node in volts and whether every node stays in limit."""
+    if not movements:
+        raise BenchError("no node movements to judge")
+    limit = RETENTION_LIMIT * vdd
+    margins = {}
+    for node, moved in movements.items():
+        if not math.isfinite(moved) or moved < 0:
+            raise BenchError(f"node {node}: movement {moved!r}")
+        margins[node] = limit - moved
+    return {"limit": limit, "margins": margins, "passed": all(margin >= 0 for margin in margins.values())}
+
+
+def worst_margin(entries) -> tuple:
+    """Smallest (label, margin), the first one on a tie."""
+    worst = None
+    for label, margin in entries:
+        if not math.isfinite(margin):
+            raise BenchError(f"{label}: margin {margin!r}")
+        if worst is None or margin < worst[1]:
+            worst = (label, margin)
+    if worst is None:
+        raise BenchError("no margins to reduce")
+    return worst
+
+
+def q_unchanged(start: float, lowest: float, highest: float, stored: int, vdd: float) -> bool:
+    if logic_level(start, vdd) != stored:
+        return False
+    return lowest > vdd / 2 if stored else highest < vdd / 2
+
+
+def retention_runs(netlist: Path, cell: str, corners: list) -> list:
+    latch = LATCHES[cell]
+    stop = WINDOW_START + WINDOW
+    runs = []
+    for corner in corners:
+        for level, stored in RETENTION_CASES:
+            case = f"{level}_{stored}"
+            opened, closed = latch.open_level, 1 - latch.open_level
+            clock_steps = [(WRITE_OPEN, opened)]
+            data_steps = []
+            if level == "hold":
+                clock_steps.append((WRITE_CLOSE, closed))
+                data_steps.append((DATA_FLIP, 1 - stored))
+
+            injections, measures, names = [], [], []
+            for node in latch.storage:
+                target = probe(node)
+                ends = f"0 {target}" if strike_direction(node, stored) == "in" else f"{target} 0"
+                ramp = f"0 0 {nanoseconds(WINDOW_START)} 0 {nanoseconds(WINDOW_START + 1e-9)} {LEAKAGE:g}"
+                injections.append(f"ileak_{node.lower()} {ends} pwl({ramp})")
+            for node in latch.storage + ("Q",):
+                key = node.lower()
+                target = probe(node) if node != "Q" else "q"
+                window = f"from={nanoseconds(WINDOW_START)} to={nanoseconds(stop)}"
+                measures += [
+                    f".meas tran start_{key} find v({target}) at={nanoseconds(WINDOW_START)}",
+                    f".meas tran low_{key} min v({target}) {window}",
+                    f".meas tran high_{key} max v({target}) {window}",
+                ]
+                names += [f"start_{key}", f"low_{key}", f"high_{key}"]
+
+            values = common_values(cell, corner, netlist, latch, case)
+            values |= {
+                "clock": pwl(closed, clock_steps, corner.vdd),
+                "data": pwl(stored, data_steps, corner.vdd),
+                "injections": "\n".join(injections),
+                "step": "1n",
+                "max_step": "2n",
+                "stop": nanoseconds(stop),
+                "measures": "\n".join(measures),
+            }
+            runs.append(Run("retention", cell, corner, case, render("retention.sp", values), names,
+                            {"stored": stored, "nodes": latch.storage}))
+    return runs
+
+
+def judge_retention(run: Run, measured: dict) -> dict:
+    vdd, stored = run.corner.vdd, run.context["stored"]
+    movements = {}
+    for node in run.context["nodes"]:
+        key = node.lower()
+        movements[node] = movement(measured[f"start_{key}"], measured[f"low_{key}"], measured[f"high_{key}"])
+    verdict = retention_verdict(movements, vdd)
+    q_ok = q_unchanged(measured["start_q"], measured["low_q"], measured["high_q"], stored, vdd)
+
+    lines = []
+    for node in run.context["nodes"]:
+        key = node.lower()
+        margin = verdict["margins"][node]
+        lines.append(f"  {node:<4} start {measured[f'start_{key}']:6.3f} V  moved {movements[node] * 1e3:7.2f} mV"
+                     f"  margin {margin * 1e3:7.2f} mV  {'ok' if margin >= 0 else 'FAIL'}")
+    lines.append(f"  Q    start {measured['start_q']:6.3f} V  range {measured['low_q']:6.3f} to {measured['high_q']:6.3f} V"
+                 f"  expect {stored}  {'ok' if q_ok else 'FAIL'}")
+    node, margin = worst_margin(verdict["margins"].items())
+    lines.append(f"  limit {verdict['limit'] * 1e3:.1f} mV, run margin {margin * 1e3:.2f} mV at {node}")
+    return {"passed": verdict["passed"] and q_ok, "lines": lines, "margins": verdict["margins"]}
+
+
+# ------------------------------------------------------------------------
+# Bench driver
+# ------------------------------------------------------------------------
+
+BENCH_TABLE = {
+    "capture":   (capture_runs, judge_capture),
+    "retention": (retention_runs, judge_retention),
+}
+
+
+def run_bench(bench: str, netlist: Path, cell: str, corner_names: list, build: Path = BUILD,
+              jobs: int = POOL_SIZE, program: str = "ngspice", echo=print) -> dict:
+    """Run one bench and return per-run verdicts, printed through echo."""
+    if bench not in BENCH_TABLE:
+        raise BenchError(f"unknown bench {bench}")
+    if cell not in LATCHES:
+        raise BenchError(f"no bench setup for cell {cell}")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} not found")
+    corners = load_corners()
+    unknown = [name for name in corner_names if name not in corners]
+    if unknown:
+        raise BenchError(f"unknown corner {', '.join(unknown)}")
+
+    make_runs, judge = BENCH_TABLE[bench]
+    runs = make_runs(netlist, cell, [corners[name] for name in corner_names])
+    results = execute_all(runs, build, jobs, program)
+
+    report = {"bench": bench, "cell": cell, "runs": [], "passed": True, "margins": {}}
+    for run, measured in zip(runs, results):
+        verdict = judge(run, measured)
+        report["runs"].append({"corner": run.corner.name, "case": run.case, **verdict})
+        report["passed"] &= verdict["passed"]
+        echo(f"{bench} {cell} {run.corner.name} {run.case}: {'pass' if verdict['passed'] else 'FAIL'}")
+        for line in verdict["lines"]:
+            echo(line)
+
+    if bench == "retention":
+        for name in corner_names:
+            entries = [(f"{entry['case']} {node}", margin)
+                       for entry in report["runs"] if entry["corner"] == name
+                       for node, margin in entry["margins"].items()]
+            report["margins"][name] = worst_margin(entries)
+            label, margin = report["margins"][name]
+            echo(f"retention {cell} {name}: margin {margin * 1e3:.2f} mV ({label})")
+    return report
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Run a schematic bench on a netlist.")
+    parser.add_argument("bench", choices=sorted(BENCH_TABLE))
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--cell", help="subcircuit name, default the netlist's file stem")
+    parser.add_argument("--corner", action="append", help="corner name (repeatable), default tt and ss")
+    parser.add_argument("--build", type=Path, default=BUILD, help="run folders go below this")
+    parser.add_argument("--jobs", type=int, default=POOL_SIZE)
+    args = parser.parse_args(argv)
+
+    cell = args.cell or args.netlist.stem
+    try:
+        report = run_bench(args.bench, args.netlist, cell, args.corner or ["tt", "ss"], args.build, args.jobs)
+    except BenchError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 2
+    print(f"{args.bench} {cell}: {'pass' if report['passed'] else 'FAIL'}")
+    return 0 if report["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
