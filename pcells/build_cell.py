@@ -11,11 +11,10 @@ sys.path.insert(0, str(HERE))
 
 import sticks  # noqa: E402
 
-ROOT = HERE.parent
 
 
 def main(cell_name, out):
-    source = ROOT / "cells" / cell_name / f"{cell_name}.sticks"
+    source = Path("cells") / cell_name / f"{cell_name}.sticks"
     try:
         spec = sticks.compile_file(source, out)
     except sticks.StickError as error:

@@ -252,6 +252,9 @@ class Parser:
         point = self.point(plain[1])
         self.check_poly([point, point], library.gate_contact_sizes()[1])
         metal = (found.get("mw", 0.0), found.get("mh", 0.0))
+        for size in metal:
+            if size and size < rule("Cnt_a"):
+                self.fail(f"gate contact pad {size} is smaller than the contact")
         self.cell.contacts.append((net, point, metal, self.line))
 
     def on_metal(self, arguments):
@@ -307,6 +310,12 @@ class Parser:
                               f"outside a crossing column")
 
     def check_stack(self, stack):
+        clearance = rule("Act_b")
+        for name, bands in self.tap_bands().items():
+            for low, high in bands:
+                low, high = low + rule("Gat_d") - clearance, high - rule("Gat_d") + clearance
+                if stack.y + stack.width > low and stack.y < high:
+                    self.fail(f"stack '{stack.name}' runs into the {name} tap")
         overhang = rule("Gat_c")
         for centre in stack.geometry["gates"]:
             x = stack.x + centre
@@ -409,6 +418,10 @@ def build(cell_spec, layout=None):
         top.shapes(metal).insert(shape)
         top.shapes(pin).insert(shape)
         top.shapes(text).insert(db.Text(net, db.Trans(dbu((x1 + x2) / 2), dbu((y1 + y2) / 2))))
+
+    for instance in top.each_inst():
+        if layout.cell(instance.cell_index).is_empty():
+            raise StickError(f"{cell_spec.name}: PCell {instance.cell.display_title()} drew nothing")
 
     top.flatten(-1, True)
     for layer_index in layout.layer_indexes():
