@@ -72,7 +72,7 @@ Findings R1, R2, R3, R4 and R10 are of high severity and the others of medium se
 2 Cases of the second review
 ============================
 
-A second reading of the plan raised the cases below, which were found without simulation. Each will be run as the shortest simulation that shows it, and its state is updated when that run is made.
+A second reading of the plan raised the cases below, which were found without simulation. Each was then run as the shortest simulation that shows it, on a small block at tt, and each held. None of the three parts is built yet, so each rule is written into the pending row of the part that must follow it, and the row stays on signoff/pending until that part lands with a test that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -87,17 +87,36 @@ A second reading of the plan raised the cases below, which were found without si
      - Proposed-I and Proposed-II slaves
      - With a stored 0 and CNF low, a strike lifts PDH. N11, an NMOS with its gate on DH, can only source current into DH with Vgs at or below zero, and P11 fails in the same way for a stored 1. DH then floats as in Type-I, and no binding row sees it because qcrit_order is only reported.
      - Pull DH up through two series PMOS gated by the complements of PDH and DH, and down through two series NMOS gated by the complements of NDH and DH. Bench DH with PDH or NDH forced wrong.
-     - open
+     - holds, not built yet (pending row brief:review:proposed_restore)
    * - 2
      - struck-node table of the critical-charge bench
      - In sehlat_1 holding 0, a strike lifting QI turns on the P2-P3 path, PDH and then NDH rise, DH falls, and P7 keeps QI high. One node flips the bit, yet QI is never struck, so the reported smallest charge can be too high.
      - Strike QI, or the slave's equivalent feedback node, in both directions, in the bisection and in the sweep.
-     - open
+     - holds, not built yet (pending row brief:review:qi_struck_node)
    * - 3
      - slave hold path option with CNF-gated stacks
      - With CNF high and CK low, the gated devices, P4 and N4 are all off, so PDH and NDH float. A paused shift can lose S, and CNF falling then loads the wrong bit into Q. sedff_t2_1 would also fail retention_scan_sedff_t2_1, since 1 nA for 5 us puts 5 fC on a floating node.
      - Drop that option and take the hold path from an inverter on the P1 and N1 drain node in every slave. Make the scan-hold bench watch PDH and NDH as well.
-     - open
+     - holds, not built yet (pending row brief:review:slave_hold_path)
+
+The runs that decided each state are listed below, all at tt on the schematic-level blocks that the probes build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Command
+     - Result
+   * - 1
+     - ``.venv/bin/python benches/probe_proposed_restore.py``
+     - With PDH forced to 1 and a 2 fC strike out of DH, the Proposed-I pair leaves DH at 0.80 V (Type-I 0.65 V) and passes 32 pA through N11 at the end of the window. The complement-gated stacks bring DH back to 1.20 V. For a stored 1 the pair leaves DH at 0.42 V.
+   * - 2
+     - ``.venv/bin/python benches/probe_qi_strike.py build/schematic/sehlat_1.spice``
+     - A strike on QI upsets sehlat_1 in hold at 100 fC with a stored 0 (90 fC holds) and at 80 fC with a stored 1 (70 fC holds). PDH with a stored 0 survives 1000 fC.
+   * - 3
+     - ``.venv/bin/python benches/probe_slave_hold.py``
+     - With the CNF-gated stacks, CK low, CNF high and 1 nA for 5 us, PDH moves 0.78 V (stored 0) and NDH 0.85 V (stored 1) against the 0.24 V limit. With the inverter on the P1 and N1 drain node, neither moves more than 0.07 V.
 
 3 Faults found in changes
 =========================
