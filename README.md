@@ -61,9 +61,11 @@ The targets below are available.
 
 ## 5 Area
 
-The table compares sehlat_1 with the kit's latch of the same function, sg13g2_dlhq_1.
+The table compares sehlat_1 with the kit's latch of the same function, sg13g2_dlhq_1. The sehlat_1 figure is sign-off's sehlat_1.area_um2 from `signoff run signoff/sehcells.toml` on commit b3d8dd3, the first commit with the layout.
 
-| Cell | Size (um) | Area (um2) | Run |
-|---|---|---|---|
-| sehlat_1 | not drawn yet | not drawn yet | none yet |
-| sg13g2_dlhq_1 | 8.16 by 3.78 | 30.84 | the kit's LEF |
+| Cell | Size (um) | Area (um2) | Ratio | Source |
+|---|---|---|---|---|
+| sehlat_1 | 5.28 by 7.56 (11 sites) | 39.92 | 1.29 | sign-off run on b3d8dd3 |
+| sg13g2_dlhq_1 | 8.16 by 3.78 | 30.84 | 1.00 | the kit's LEF |
+
+sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the difference goes to the five crossing columns under the VDD rail, which carry D, CK, CKB and DH (twice) between the two halves.
