@@ -361,8 +361,12 @@ WRITE_CLOSE   = 3e-9
 DATA_FLIP     = 4e-9
 WINDOW_START  = 6e-9
 WINDOW        = 5e-6
+PRIOR_SHIFT   = 4e-9
+PRIOR_CHECK   = PRIOR_SHIFT + WRITE_OPEN - 0.1e-9
 
-RETENTION_CASES = (("hold", 0), ("hold", 1), ("transparent", 0), ("transparent", 1))
+# level, stored bit, previous bit
+RETENTION_CASES = tuple((level, stored, previous)
+                        for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1))
 
 
 def movement(start: float, lowest: float, highest: float) -> float:
@@ -401,32 +405,49 @@ def q_unchanged(start: float, lowest: float, highest: float, stored: int, vdd: f
     return lowest > vdd / 2 if stored else highest < vdd / 2
 
 
+def retention_stimulus(level: str, stored: int, open_level: int) -> tuple:
+    """Clock steps, data steps and window start for one retention case.
+
+    The previous bit is written first on the hold timeline, and the stored
+    bit follows on the same timeline shifted by PRIOR_SHIFT. Note that one
+    earlier write does not fully reset the nodes driven through a single
+    pass device, so the margins still shift with the held state that the
+    t = 0 operating point lands in.
+    """
+    opened, closed = open_level, 1 - open_level
+    clock = [(WRITE_OPEN, opened), (WRITE_CLOSE, closed), (PRIOR_SHIFT + WRITE_OPEN, opened)]
+    data = [(DATA_FLIP, stored)]
+    if level == "hold":
+        clock.append((PRIOR_SHIFT + WRITE_CLOSE, closed))
+        data.append((PRIOR_SHIFT + DATA_FLIP, 1 - stored))
+    elif level != "transparent":
+        raise BenchError(f"retention level {level!r}")
+    return clock, data, PRIOR_SHIFT + WINDOW_START
+
+
 def retention_runs(netlist: Path, cell: str, corners: list) -> list:
     latch = LATCHES[cell]
-    stop = WINDOW_START + WINDOW
     runs = []
     for corner in corners:
-        for level, stored in RETENTION_CASES:
-            case = f"{level}_{stored}"
-            opened, closed = latch.open_level, 1 - latch.open_level
-            clock_steps = [(WRITE_OPEN, opened)]
-            data_steps = []
-            if level == "hold":
-                clock_steps.append((WRITE_CLOSE, closed))
-                data_steps.append((DATA_FLIP, 1 - stored))
+        for level, stored, previous in RETENTION_CASES:
+            case = f"{level}_{stored}_over_{previous}"
+            clock_steps, data_steps, start = retention_stimulus(level, stored, latch.open_level)
+            stop = start + WINDOW
 
             injections, measures, names = [], [], []
             for node in latch.storage:
                 target = probe(node)
                 ends = f"0 {target}" if strike_direction(node, stored) == "in" else f"{target} 0"
-                ramp = f"0 0 {nanoseconds(WINDOW_START)} 0 {nanoseconds(WINDOW_START + 1e-9)} {LEAKAGE:g}"
+                ramp = f"0 0 {nanoseconds(start)} 0 {nanoseconds(start + 1e-9)} {LEAKAGE:g}"
                 injections.append(f"ileak_{node.lower()} {ends} pwl({ramp})")
+            measures.append(f".meas tran prior_q find v(q) at={nanoseconds(PRIOR_CHECK)}")
+            names.append("prior_q")
             for node in latch.storage + ("Q",):
                 key = node.lower()
                 target = probe(node) if node != "Q" else "q"
-                window = f"from={nanoseconds(WINDOW_START)} to={nanoseconds(stop)}"
+                window = f"from={nanoseconds(start)} to={nanoseconds(stop)}"
                 measures += [
-                    f".meas tran start_{key} find v({target}) at={nanoseconds(WINDOW_START)}",
+                    f".meas tran start_{key} find v({target}) at={nanoseconds(start)}",
                     f".meas tran low_{key} min v({target}) {window}",
                     f".meas tran high_{key} max v({target}) {window}",
                 ]
@@ -434,8 +455,8 @@ def retention_runs(netlist: Path, cell: str, corners: list) -> list:
 
             values = common_values(cell, corner, netlist, latch, case)
             values |= {
-                "clock": pwl(closed, clock_steps, corner.vdd),
-                "data": pwl(stored, data_steps, corner.vdd),
+                "clock": pwl(1 - latch.open_level, clock_steps, corner.vdd),
+                "data": pwl(previous, data_steps, corner.vdd),
                 "injections": "\n".join(injections),
                 "step": "1n",
                 "max_step": "2n",
@@ -443,20 +464,21 @@ def retention_runs(netlist: Path, cell: str, corners: list) -> list:
                 "measures": "\n".join(measures),
             }
             runs.append(Run("retention", cell, corner, case, render("retention.sp", values), names,
-                            {"stored": stored, "nodes": latch.storage}))
+                            {"stored": stored, "previous": previous, "nodes": latch.storage}))
     return runs
 
 
 def judge_retention(run: Run, measured: dict) -> dict:
-    vdd, stored = run.corner.vdd, run.context["stored"]
+    vdd, stored, previous = run.corner.vdd, run.context["stored"], run.context["previous"]
     movements = {}
     for node in run.context["nodes"]:
         key = node.lower()
         movements[node] = movement(measured[f"start_{key}"], measured[f"low_{key}"], measured[f"high_{key}"])
     verdict = retention_verdict(movements, vdd)
     q_ok = q_unchanged(measured["start_q"], measured["low_q"], measured["high_q"], stored, vdd)
+    prior_ok = logic_level(measured["prior_q"], vdd) == previous
 
-    lines = []
+    lines = [f"  Q    before the write {measured['prior_q']:6.3f} V  expect {previous}  {'ok' if prior_ok else 'FAIL'}"]
     for node in run.context["nodes"]:
         key = node.lower()
         margin = verdict["margins"][node]
@@ -466,7 +488,7 @@ def judge_retention(run: Run, measured: dict) -> dict:
                  f"  expect {stored}  {'ok' if q_ok else 'FAIL'}")
     node, margin = worst_margin(verdict["margins"].items())
     lines.append(f"  limit {verdict['limit'] * 1e3:.1f} mV, run margin {margin * 1e3:.2f} mV at {node}")
-    return {"passed": verdict["passed"] and q_ok, "lines": lines, "margins": verdict["margins"]}
+    return {"passed": verdict["passed"] and q_ok and prior_ok, "lines": lines, "margins": verdict["margins"]}
 
 
 # ------------------------------------------------------------------------

@@ -11,7 +11,7 @@ Retention bench ${cell} at ${corner}, ${case}
 vvdd vdd 0 ${vdd}
 vvss vss 0 0
 
-* Write, then stop the clock
+* Previous bit, stored bit, then stop the clock
 vclock clock 0 pwl(${clock})
 vdata  data  0 pwl(${data})
 

@@ -20,6 +20,8 @@ import probe_qi_strike  # noqa: E402
 
 STORAGE = bench.LATCHES["sehlat_1"].storage
 RETENTION_NAMES = [f"{kind}_{node.lower()}" for node in STORAGE + ("Q",) for kind in ("start", "low", "high")]
+RETENTION_CASE_NAMES = [f"{level}_{stored}_over_{previous}"
+                        for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1)]
 
 
 def announce(request, text: str):
@@ -69,9 +71,90 @@ def test_capture(netlist, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_retention(retention, corner):
     runs = [run for run in retention["runs"] if run["corner"] == corner]
-    assert sorted(run["case"] for run in runs) == ["hold_0", "hold_1", "transparent_0", "transparent_1"]
+    assert sorted(run["case"] for run in runs) == sorted(RETENTION_CASE_NAMES)
     failing = [f"{run['case']}\n" + "\n".join(run["lines"]) for run in runs if not run["passed"]]
     assert not failing, "\n".join(failing)
+
+
+# ------------------------------------------------------------------------
+# Retention cases and stimulus
+# ------------------------------------------------------------------------
+
+def pwl_levels(deck: str, source: str) -> list:
+    """(time, volts) points of a pwl source in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return [(time, level) for time, level in zip(values[0::2], values[1::2])]
+
+
+def level_at(points: list, time: float, vdd: float) -> int:
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return round(level / vdd)
+
+
+def test_retention_cases_cover_both_previous_bits(netlist):
+    corner = bench.load_corners()["tt"]
+    runs = bench.retention_runs(netlist, "sehlat_1", [corner])
+    assert [run.case for run in runs] == RETENTION_CASE_NAMES
+
+    closed_at_window = {"hold": True, "transparent": False}
+    seen = set()
+    for run in runs:
+        level = run.case.split("_")[0]
+        stored, previous = run.context["stored"], run.context["previous"]
+        seen.add((level, stored, previous))
+        clock = pwl_levels(run.deck, "vclock")
+        data = pwl_levels(run.deck, "vdata")
+        prior_open = [time for time, value in clock if value > 0 and time < bench.PRIOR_CHECK]
+        assert prior_open, run.case
+        assert level_at(data, prior_open[-1], corner.vdd) == previous, run.case
+        assert level_at(clock, bench.PRIOR_CHECK, corner.vdd) == 0, run.case
+        window = bench.PRIOR_SHIFT + bench.WINDOW_START
+        assert level_at(clock, window, corner.vdd) == (0 if closed_at_window[level] else 1), run.case
+        final_data = stored if level == "transparent" else 1 - stored
+        assert level_at(data, window, corner.vdd) == final_data, run.case
+    assert seen == {(level, stored, previous) for level in ("hold", "transparent")
+                    for stored in (0, 1) for previous in (0, 1)}
+
+
+def test_retention_level_unknown_fails():
+    with pytest.raises(bench.BenchError, match="level"):
+        bench.retention_stimulus("stopped", 1, 1)
+
+
+def retention_measured(vdd: float, stored: int, prior_q: float) -> dict:
+    measured = {"prior_q": prior_q}
+    for node in STORAGE:
+        level = vdd * bench.node_value(node, stored)
+        measured |= {f"start_{node.lower()}": level, f"low_{node.lower()}": level, f"high_{node.lower()}": level}
+    level = vdd * stored
+    measured |= {"start_q": level, "low_q": level, "high_q": level}
+    return measured
+
+
+def retention_run(stored: int, previous: int) -> bench.Run:
+    return dummy_run(stored=stored, previous=previous, nodes=STORAGE)
+
+
+@pytest.mark.parametrize("previous", [0, 1])
+def test_previous_write_just_past_logic_level(previous):
+    run = retention_run(1 - previous, previous)
+    vdd = run.corner.vdd
+    good = bench.LOGIC_HIGH * vdd + 1e-4 if previous else bench.LOGIC_LOW * vdd - 1e-4
+    bad = bench.LOGIC_HIGH * vdd - 1e-4 if previous else bench.LOGIC_LOW * vdd + 1e-4
+    assert bench.judge_retention(run, retention_measured(vdd, 1 - previous, good))["passed"]
+    assert not bench.judge_retention(run, retention_measured(vdd, 1 - previous, bad))["passed"]
+
+
+def test_previous_write_missing_or_garbled_fails():
+    run = retention_run(1, 0)
+    assert not bench.judge_retention(run, retention_measured(run.corner.vdd, 1, float("nan")))["passed"]
+    text = (CASES / "ngspice_retention.out").read_text()
+    with pytest.raises(bench.BenchError, match="prior_q"):
+        bench.parse_measurements(text, RETENTION_NAMES + ["prior_q"])
 
 
 # ------------------------------------------------------------------------
@@ -98,9 +181,9 @@ def test_movement_garbled_fails():
 
 
 def test_worst_margin_either_order():
-    entries = [("hold_1 n32", 0.016), ("hold_0 n23", 0.051)]
-    assert bench.worst_margin(entries) == ("hold_1 n32", 0.016)
-    assert bench.worst_margin(reversed(entries)) == ("hold_1 n32", 0.016)
+    entries = [("hold_1_over_0 n32", 0.016), ("hold_0_over_1 n23", 0.051)]
+    assert bench.worst_margin(entries) == ("hold_1_over_0 n32", 0.016)
+    assert bench.worst_margin(reversed(entries)) == ("hold_1_over_0 n32", 0.016)
 
 
 def test_worst_margin_negative_wins():
