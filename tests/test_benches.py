@@ -349,6 +349,6 @@ def test_schematic_ports_and_banner(netlist):
 
 def test_schematic_devices(netlist):
     text = netlist.read_text()
-    assert text.count("sg13_lv_nmos") == 11
-    assert text.count("sg13_lv_pmos") == 11
-    assert text.count("l='0.13u'") == 22
+    assert text.count("sg13_lv_nmos") == 10
+    assert text.count("sg13_lv_pmos") == 10
+    assert text.count("l='0.13u'") == 20

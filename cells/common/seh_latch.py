@@ -23,11 +23,6 @@ DEVICES = (
     ("P3",  "p",  0.50,  "PDH", "CK",  "n23"),
     ("N2",  "n",  0.50,  "n32", "PDH", "QI"),
     ("N3",  "n",  0.50,  "NDH", "CKB", "n32"),
-    # PC3 and NC3 are gate-only capacitors on the stack mid nodes. Their
-    # gate capacitance holds n23 and n32 near the restore level against the
-    # charge that a clock edge couples into the stacks.
-    ("PC3", "p",  0.50,  "VDD", "n23", "VDD"),
-    ("NC3", "n",  1.00,  "VSS", "n32", "VSS"),
 )
 
 FEEDBACK_INVERTER = (0.74, 0.50)
