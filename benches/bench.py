@@ -64,7 +64,8 @@ class Latch:
     clock: str
     output: str
     open_level: int
-    storage: tuple = ("PDH", "NDH", "DH", "QI", "n23", "n32")
+    storage: tuple = ("PDH", "NDH", "DH")
+    watched: tuple = ("QI", "n23", "n32")
 
     def nets(self) -> dict:
         return {self.data: "data", self.clock: "clock", self.output: "q", "VDD": "vdd", "VSS": "vss"}
@@ -442,7 +443,7 @@ def retention_runs(netlist: Path, cell: str, corners: list) -> list:
                 injections.append(f"ileak_{node.lower()} {ends} pwl({ramp})")
             measures.append(f".meas tran prior_q find v(q) at={nanoseconds(PRIOR_CHECK)}")
             names.append("prior_q")
-            for node in latch.storage + ("Q",):
+            for node in latch.storage + latch.watched + ("Q",):
                 key = node.lower()
                 target = probe(node) if node != "Q" else "q"
                 window = f"from={nanoseconds(start)} to={nanoseconds(stop)}"
@@ -464,7 +465,8 @@ def retention_runs(netlist: Path, cell: str, corners: list) -> list:
                 "measures": "\n".join(measures),
             }
             runs.append(Run("retention", cell, corner, case, render("retention.sp", values), names,
-                            {"stored": stored, "previous": previous, "nodes": latch.storage}))
+                            {"stored": stored, "previous": previous, "nodes": latch.storage,
+                             "watched": latch.watched}))
     return runs
 
 
@@ -484,6 +486,11 @@ def judge_retention(run: Run, measured: dict) -> dict:
         margin = verdict["margins"][node]
         lines.append(f"  {node:<4} start {measured[f'start_{key}']:6.3f} V  moved {movements[node] * 1e3:7.2f} mV"
                      f"  margin {margin * 1e3:7.2f} mV  {'ok' if margin >= 0 else 'FAIL'}")
+    for node in run.context.get("watched", ()):
+        key = node.lower()
+        moved = movement(measured[f"start_{key}"], measured[f"low_{key}"], measured[f"high_{key}"])
+        lines.append(f"  {node:<4} start {measured[f'start_{key}']:6.3f} V  moved {moved * 1e3:7.2f} mV"
+                     f"  (watched, not a storage node)")
     lines.append(f"  Q    start {measured['start_q']:6.3f} V  range {measured['low_q']:6.3f} to {measured['high_q']:6.3f} V"
                  f"  expect {stored}  {'ok' if q_ok else 'FAIL'}")
     node, margin = worst_margin(verdict["margins"].items())

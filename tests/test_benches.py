@@ -19,7 +19,9 @@ import bench  # noqa: E402
 import probe_qi_strike  # noqa: E402
 
 STORAGE = bench.LATCHES["sehlat_1"].storage
-RETENTION_NAMES = [f"{kind}_{node.lower()}" for node in STORAGE + ("Q",) for kind in ("start", "low", "high")]
+WATCHED = bench.LATCHES["sehlat_1"].watched
+RETENTION_NAMES = [f"{kind}_{node.lower()}" for node in STORAGE + WATCHED + ("Q",)
+                   for kind in ("start", "low", "high")]
 RETENTION_CASE_NAMES = [f"{level}_{stored}_over_{previous}"
                         for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1)]
 
@@ -76,6 +78,26 @@ def test_retention(retention, corner):
     assert not failing, "\n".join(failing)
 
 
+def without_device(netlist: Path, device: str, target: Path) -> Path:
+    """Copy of a netlist with one device instance removed."""
+    lines = netlist.read_text().splitlines()
+    start = lines.index(f"x{device}")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    target.write_text("\n".join(lines[:start] + lines[end:]) + "\n")
+    return target
+
+
+@pytest.mark.parametrize("device", ["P3", "N3"])
+def test_retention_catches_cut_restoring_path(netlist, tmp_path, device):
+    cut = without_device(netlist, device, tmp_path / "sehlat_1.spice")
+    report = bench.run_bench("retention", cut, "sehlat_1", ["tt"], build=tmp_path / "runs", echo=lambda _: None)
+    assert not report["passed"]
+    _label, margin = report["margins"]["tt"]
+    assert margin < -0.2
+
+
 # ------------------------------------------------------------------------
 # Retention cases and stimulus
 # ------------------------------------------------------------------------
@@ -127,7 +149,7 @@ def test_retention_level_unknown_fails():
 
 def retention_measured(vdd: float, stored: int, prior_q: float) -> dict:
     measured = {"prior_q": prior_q}
-    for node in STORAGE:
+    for node in STORAGE + WATCHED:
         level = vdd * bench.node_value(node, stored)
         measured |= {f"start_{node.lower()}": level, f"low_{node.lower()}": level, f"high_{node.lower()}": level}
     level = vdd * stored
@@ -136,7 +158,7 @@ def retention_measured(vdd: float, stored: int, prior_q: float) -> dict:
 
 
 def retention_run(stored: int, previous: int) -> bench.Run:
-    return dummy_run(stored=stored, previous=previous, nodes=STORAGE)
+    return dummy_run(stored=stored, previous=previous, nodes=STORAGE, watched=WATCHED)
 
 
 @pytest.mark.parametrize("previous", [0, 1])
