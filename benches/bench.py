@@ -547,6 +547,34 @@ def run_bench(bench: str, netlist: Path, cell: str, corner_names: list, build: P
     return report
 
 
+def run_probe(name: str, description: str, make_runs, summarise, argv=None, jobs: int = POOL_SIZE,
+              build: Path = BUILD) -> int:
+    """Command line of a block probe: one corner, a table, a summary file."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--build", type=Path, default=build)
+    parser.add_argument("--jobs", type=int, default=jobs)
+    args = parser.parse_args(argv)
+
+    try:
+        corners = load_corners()
+        if args.corner not in corners:
+            raise BenchError(f"unknown corner {args.corner}")
+        corner = corners[args.corner]
+        runs = make_runs(corner)
+        results = execute_all(runs, args.build, max(1, min(args.jobs, jobs)))
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+
+    lines = summarise(runs, results, corner)
+    summary = args.build / name / f"summary_{corner.name}.txt"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Run a schematic bench on a netlist.")
     parser.add_argument("bench", choices=sorted(BENCH_TABLE))

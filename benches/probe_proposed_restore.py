@@ -2,11 +2,9 @@
 # probe_proposed_restore.py  DH restore stacks of the Proposed slaves
 # ------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
-from bench import (LEAKAGE, RAMP, ROOT, BenchError, Run, execute_all, load_corners, models_path, nanoseconds,
+from bench import (LEAKAGE, RAMP, ROOT, BenchError, Run, run_probe, models_path, nanoseconds,
                    pwl, render)
 
 BUILD     = ROOT / "build" / "probe"
@@ -152,34 +150,18 @@ def table(runs: list, results: list) -> list:
     return lines
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="DH of a slave block while PDH or NDH is held at its struck value.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--jobs", type=int, default=MOST_JOBS)
-    args = parser.parse_args(argv)
-
-    try:
-        corners = load_corners()
-        if args.corner not in corners:
-            raise BenchError(f"unknown corner {args.corner}")
-        corner = corners[args.corner]
-        runs = restore_runs(corner)
-        results = execute_all(runs, args.build, max(1, min(args.jobs, MOST_JOBS)))
-    except BenchError as error:
-        print(f"probe_proposed_restore: {error}", file=sys.stderr)
-        return 2
-
+def summary(runs: list, results: list, corner) -> list:
     lines = table(runs, results)
     lines.append("")
     lines.append(f"{corner.name}: volts, drive in amperes, positive towards the held level, "
                  f"window {nanoseconds(FORCE_START + RAMP)} to {nanoseconds(FORCE_END)}, "
                  f"leak {LEAKAGE:g} A, strike {STRIKE_CHARGE:g} fC")
-    summary = args.build / "probe_proposed_restore" / f"summary_{corner.name}.txt"
-    summary.parent.mkdir(parents=True, exist_ok=True)
-    summary.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0
+    return lines
+
+
+def main(argv=None) -> int:
+    return run_probe("probe_proposed_restore", "DH of a slave block while PDH or NDH is held at its struck value.",
+                     restore_runs, summary, argv, MOST_JOBS, BUILD)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # probe_slave_hold.py  PDH and NDH hold paths of a split slave
 # ------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
 from bench import (DATA_FLIP, LEAKAGE, RETENTION_LIMIT, ROOT, WINDOW, WINDOW_START, WRITE_CLOSE, WRITE_OPEN,
-                   BenchError, Run, execute_all, load_corners, models_path, movement, nanoseconds, pwl, render)
+                   BenchError, Run, run_probe, models_path, movement, nanoseconds, pwl, render)
 
 BUILD     = ROOT / "build" / "probe"
 MOST_JOBS = 2
@@ -110,33 +108,17 @@ def table(runs: list, results: list, vdd: float) -> list:
     return lines
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="PDH and NDH of a slave held with CNF high and CK low.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--jobs", type=int, default=MOST_JOBS)
-    args = parser.parse_args(argv)
-
-    try:
-        corners = load_corners()
-        if args.corner not in corners:
-            raise BenchError(f"unknown corner {args.corner}")
-        corner = corners[args.corner]
-        runs = hold_runs(corner)
-        results = execute_all(runs, args.build, max(1, min(args.jobs, MOST_JOBS)))
-    except BenchError as error:
-        print(f"probe_slave_hold: {error}", file=sys.stderr)
-        return 2
-
+def summary(runs: list, results: list, corner) -> list:
     lines = table(runs, results, corner.vdd)
     lines.append("")
     lines.append(f"{corner.name}: volts, window {nanoseconds(WINDOW_START)} to {nanoseconds(WINDOW_START + WINDOW)},"
                  f" {LEAKAGE:g} A into PDH and out of NDH, limit {RETENTION_LIMIT * corner.vdd:.3f} V")
-    summary = args.build / "probe_slave_hold" / f"summary_{corner.name}.txt"
-    summary.parent.mkdir(parents=True, exist_ok=True)
-    summary.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0
+    return lines
+
+
+def main(argv=None) -> int:
+    return run_probe("probe_slave_hold", "PDH and NDH of a slave held with CNF high and CK low.",
+                     hold_runs, summary, argv, MOST_JOBS, BUILD)
 
 
 if __name__ == "__main__":

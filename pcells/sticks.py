@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 import library
-from rules import (CELL_HEIGHT, LAYERS, NMOS_BOTTOM, PMOS_TOP, RAIL_WIDTH,
+from rules import (CELL_HEIGHT, LAYERS, NMOS_BOTTOM, PMOS_TOP,
                    ROW_HEIGHT, SITE_WIDTH, TAP_HEIGHT, dbu, rule, snap)
 
 
