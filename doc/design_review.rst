@@ -118,7 +118,69 @@ The runs that decided each state are listed below, all at tt on the schematic-le
      - ``.venv/bin/python benches/probe_slave_hold.py``
      - With the CNF-gated stacks, CK low, CNF high and 1 nA for 5 us, PDH moves 0.78 V (stored 0) and NDH 0.85 V (stored 1) against the 0.24 V limit. With the inverter on the P1 and N1 drain node, neither moves more than 0.07 V.
 
-3 Faults found in changes
-=========================
+3 Findings during the first cell
+================================
 
-No fault has been found in a change yet.
+3.1 Retention bench nodes
+-------------------------
+
+The first retention bench put 1 nA on QI and on the stack nodes n23 and n32 as well as on the three storage nodes that hold the bit (PDH, NDH and DH). It failed at tt on the schematic of sehlat_1. After the latch closed, the CKB edge left n32 at 1.16 V with a stored 1, above the 0.87 V that N2 restores from QI, and the 1 nA carried it 283 mV back down against the 240 mV limit (margin -42.65 mV). Written over a previous bit of each value, the same netlist gave -216.41 mV at tt and -4.24 mV at ss. In every case the node moved toward its restore level and Q held.
+
+A change that added gate-only MOS capacitors on n23 (PMOS, 0.50 um) and n32 (NMOS, 1.00 um) passed that wider bench at +92.73 mV (tt) and +11.36 mV (ss). It was built in commit 1f16ef4 and sent to review. It also lowered the margin of NDH at ss under the three-node bench from 117.43 mV to 21.18 mV (bench of commit 79fb886 on both netlists), so it was reverted in commit 7d4bfd3.
+
+The bench now follows the architecture's definition of the storage nodes, the three nodes that keep the bit. It injects and judges PDH, NDH and DH, and prints the movement of QI, n23 and n32 for each case. Each bit is written over a previous 0 and a previous 1 in the same transient, because a node driven through a single pass device keeps part of its history through one write. The test test_retention_catches_cut_restoring_path removes P3 or N3 and expects a margin below -200 mV. Removing P3, P2, N3 or N2 gave -598.59 to -980.05 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist and bench
+     - tt margin (mV)
+     - ss margin (mV)
+     - Worst case
+   * - sehlat_1, three-node bench (commit 79fb886)
+     - 84.63
+     - 117.43
+     - NDH, hold of 1 over 1 (tt)
+   * - with PC3 and NC3, three-node bench
+     - 100.67
+     - 21.18
+     - NDH, hold of 1 over 1
+   * - sehlat_1, six-node bench with previous bits
+     - -216.41
+     - -4.24
+     - n32, hold of 1 over 0 (tt)
+   * - with PC3 and NC3, six-node bench with previous bits
+     - 92.73
+     - 11.36
+     - NDH, hold of 1 over 1
+
+The review of the capacitor change is summarised in Section 3.2.
+
+3.2 Review of the mid-node capacitors
+-------------------------------------
+
+The capacitor change was reviewed from the requirement and the change alone, on benches written for the review, before the decision above. The table lists the faults it found. Its figures come from its own benches, whose windows and drivers differ from the project's bench, so they compare the two netlists with each other and not with Section 3.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 44 40
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix or state
+   * - F1
+     - high
+     - Writing 1 over a stored 0 with D settled 0.3 ns before GATE falls (ss) or with a 1 ns GATE pulse (tt). n23, held near its old 0 by PC3, shares charge onto PDH through P3 at the close, PDH falls to 0.72 V, and the 1 nA then moves it 367 mV back toward VDD (margin -151 mV). The present netlist fails the same cases by -44 mV (ss) and -32 mV (tt), and a write right after power-up by -134 mV (tt) and -95 mV (ss).
+     - The change was not adopted. The short-setup, short-pulse and power-up writes are cases of the project's retention bench, and each one that fails stays on signoff/pending as a known miss until the circuit is changed.
+   * - F2
+     - low
+     - A single 1.0 um NMOS does not fit the lower NMOS row, whose diffusion may rise to 0.96 um under rule NW.d, so NC3 would need two fingers and another poly column.
+     - Moot, since the change was not adopted.
+   * - F3
+     - medium
+     - No simpler change passed every case at ss. Moving the clocked device of each stack to the QI end with P3 and N3 narrowed to 0.22 um gave +46.5 mV at tt and -16 mV at ss.
+     - Open. The stack order is the candidate for a later circuit change, which needs its own review.
+
+The review found no fault in single-node strikes of 200 fC on PDH, NDH, n23 or n32 at ss, in the restore time after a strike (PDH 752 ps against 550 ps, DH disturbed by the same amount), in the shortest GATE pulse that writes at ss (110 to 120 ps), or in the cut restoring paths, which still move PDH or NDH by 797 mV or more.
