@@ -160,7 +160,7 @@ The review of the capacitor change is summarised in Section 3.2.
 3.2 Review of the mid-node capacitors
 -------------------------------------
 
-The capacitor change was reviewed from the requirement and the change alone, on benches written for the review, before the decision above. The table lists the faults it found. Its figures come from its own benches, whose windows and drivers differ from the project's bench, so they compare the two netlists with each other and not with Section 3.1.
+The capacitor change was reviewed from the requirement and the change alone, on benches written for the review. The review ran while the change was built and finished after it had been reverted for the margin reason above. The table lists the faults it found. Its figures come from its own benches, whose windows and drivers differ from the project's bench, so they compare the two netlists with each other and not with Section 3.1.
 
 .. list-table::
    :header-rows: 1
