@@ -146,10 +146,14 @@ def instance_line(netlist: Path, cell: str, nets: dict) -> str:
 # Stimulus helpers
 # ------------------------------------------------------------------------
 
-def pwl(start: float, steps: list, high: float) -> str:
-    """Piecewise-linear source from a start level and (time, level) steps."""
+def pwl(start: float, steps: list, high: float, rise: float = 0.0) -> str:
+    """Piecewise-linear source from a start level and (time, level) steps.
+
+    With a rise time the source starts at 0 V and reaches its start level
+    together with a supply ramp of that length.
+    """
     level = start
-    points = [(0.0, level)]
+    points = [(0.0, 0.0), (rise, level)] if rise else [(0.0, level)]
     for time, new in steps:
         if new == level:
             continue
@@ -364,10 +368,63 @@ WINDOW_START  = 6e-9
 WINDOW        = 5e-6
 PRIOR_SHIFT   = 4e-9
 PRIOR_CHECK   = PRIOR_SHIFT + WRITE_OPEN - 0.1e-9
+SHORT_SETUP   = 0.3e-9
+SHORT_PULSE   = 1e-9
+PULSE_LEAD    = 0.1e-9
+POWER_RAMP    = 10e-9
+FINE_STEP     = 10e-12
+FINE_SETTLE   = 10e-9
 
-# level, stored bit, previous bit
-RETENTION_CASES = tuple((level, stored, previous)
-                        for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1))
+LEVELS = ("hold", "transparent")
+WRITES = ("plain", "setup", "pulse", "powerup")
+
+
+@dataclass(frozen=True)
+class RetentionCase:
+    level: str
+    stored: int
+    previous: int | None = None
+    write: str = "plain"
+
+    @property
+    def name(self) -> str:
+        if self.write == "powerup":
+            return f"{self.level}_{self.stored}_after_powerup"
+        suffix = {
+            "plain": "",
+            "setup": f"_setup_{SHORT_SETUP * 1e9:g}".replace(".", "p"),
+            "pulse": f"_pulse_{SHORT_PULSE * 1e9:g}n",
+        }.get(self.write)
+        if suffix is None:
+            raise BenchError(f"retention write {self.write!r}")
+        return f"{self.level}_{self.stored}_over_{self.previous}{suffix}"
+
+
+RETENTION_CASES = (
+    tuple(RetentionCase(level, stored, previous) for level in LEVELS for stored in (0, 1) for previous in (0, 1))
+    + tuple(RetentionCase("hold", stored, 1 - stored, write) for write in ("setup", "pulse") for stored in (0, 1))
+    + tuple(RetentionCase("hold", stored, None, "powerup") for stored in (0, 1))
+)
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    clock_start: int
+    clock: list
+    data_start: int
+    data: list
+    window: float
+    rise: float = 0.0
+
+
+def fine_steps(until: float, spacing: float = FINE_STEP) -> str:
+    """Idle source whose corners are breakpoints every spacing up to until."""
+    count = int(round(until / spacing))
+    if count < 1:
+        raise BenchError(f"no breakpoints up to {until!r}")
+    words = [f"{index * spacing:.6g} {index % 2}" for index in range(count + 1)]
+    lines = ["vfine fine 0 pwl("] + ["+ " + " ".join(words[start:start + 10]) for start in range(0, len(words), 10)]
+    return "\n".join(lines) + " )\nrfine fine 0 1meg"
 
 
 def movement(start: float, lowest: float, highest: float) -> float:
@@ -406,43 +463,68 @@ def q_unchanged(start: float, lowest: float, highest: float, stored: int, vdd: f
     return lowest > vdd / 2 if stored else highest < vdd / 2
 
 
-def retention_stimulus(level: str, stored: int, open_level: int) -> tuple:
-    """Clock steps, data steps and window start for one retention case.
+def retention_stimulus(case: RetentionCase, open_level: int) -> Stimulus:
+    """Clock and data of one retention case, and where its window starts.
 
     The previous bit is written first on the hold timeline, and the stored
     bit follows on the same timeline shifted by PRIOR_SHIFT. Note that one
     earlier write does not fully reset the nodes driven through a single
     pass device, so the margins still shift with the held state that the
-    t = 0 operating point lands in.
+    t = 0 operating point lands in. A power-up case writes its bit while
+    VDD rises from 0 V and has no previous bit.
     """
     opened, closed = open_level, 1 - open_level
-    clock = [(WRITE_OPEN, opened), (WRITE_CLOSE, closed), (PRIOR_SHIFT + WRITE_OPEN, opened)]
-    data = [(DATA_FLIP, stored)]
-    if level == "hold":
-        clock.append((PRIOR_SHIFT + WRITE_CLOSE, closed))
-        data.append((PRIOR_SHIFT + DATA_FLIP, 1 - stored))
-    elif level != "transparent":
-        raise BenchError(f"retention level {level!r}")
-    return clock, data, PRIOR_SHIFT + WINDOW_START
+    if case.level not in LEVELS:
+        raise BenchError(f"retention level {case.level!r}")
+    if case.write not in WRITES:
+        raise BenchError(f"retention write {case.write!r}")
+    if case.write != "plain" and case.level != "hold":
+        raise BenchError(f"retention write {case.write!r} is a hold case only")
+
+    # Power-up write
+    if case.write == "powerup":
+        close = POWER_RAMP + WRITE_CLOSE - WRITE_OPEN
+        return Stimulus(opened, [(close, closed)], case.stored, [(close + DATA_FLIP - WRITE_CLOSE, 1 - case.stored)],
+                        close + WINDOW_START - WRITE_CLOSE, POWER_RAMP)
+
+    # Previous bit, then the stored bit
+    if case.previous not in (0, 1):
+        raise BenchError(f"retention previous bit {case.previous!r}")
+    opening = PRIOR_SHIFT + WRITE_OPEN
+    close = PRIOR_SHIFT + WRITE_CLOSE
+    change = DATA_FLIP
+    if case.write == "setup":
+        change = close - SHORT_SETUP
+    elif case.write == "pulse":
+        close = opening + SHORT_PULSE
+        change = opening - PULSE_LEAD
+    clock = [(WRITE_OPEN, opened), (WRITE_CLOSE, closed), (opening, opened)]
+    data = [(change, case.stored)]
+    if case.level == "transparent":
+        return Stimulus(closed, clock, case.previous, data, PRIOR_SHIFT + WINDOW_START)
+
+    clock.append((close, closed))
+    data.append((close + DATA_FLIP - WRITE_CLOSE, 1 - case.stored))
+    return Stimulus(closed, clock, case.previous, data, close + WINDOW_START - WRITE_CLOSE)
 
 
-def retention_runs(netlist: Path, cell: str, corners: list) -> list:
+def retention_runs(netlist: Path, cell: str, corners: list, cases=RETENTION_CASES) -> list:
     latch = LATCHES[cell]
     runs = []
     for corner in corners:
-        for level, stored, previous in RETENTION_CASES:
-            case = f"{level}_{stored}_over_{previous}"
-            clock_steps, data_steps, start = retention_stimulus(level, stored, latch.open_level)
-            stop = start + WINDOW
+        for case in cases:
+            stimulus = retention_stimulus(case, latch.open_level)
+            start, stop = stimulus.window, stimulus.window + WINDOW
 
             injections, measures, names = [], [], []
             for node in latch.storage:
                 target = probe(node)
-                ends = f"0 {target}" if strike_direction(node, stored) == "in" else f"{target} 0"
+                ends = f"0 {target}" if strike_direction(node, case.stored) == "in" else f"{target} 0"
                 ramp = f"0 0 {nanoseconds(start)} 0 {nanoseconds(start + 1e-9)} {LEAKAGE:g}"
                 injections.append(f"ileak_{node.lower()} {ends} pwl({ramp})")
-            measures.append(f".meas tran prior_q find v(q) at={nanoseconds(PRIOR_CHECK)}")
-            names.append("prior_q")
+            if case.previous is not None:
+                measures.append(f".meas tran prior_q find v(q) at={nanoseconds(PRIOR_CHECK)}")
+                names.append("prior_q")
             for node in latch.storage + latch.watched + ("Q",):
                 key = node.lower()
                 target = probe(node) if node != "Q" else "q"
@@ -454,18 +536,24 @@ def retention_runs(netlist: Path, cell: str, corners: list) -> list:
                 ]
                 names += [f"start_{key}", f"low_{key}", f"high_{key}"]
 
-            values = common_values(cell, corner, netlist, latch, case)
+            # Power-up cases start from 0 V on every node, without an operating point.
+            rise = stimulus.rise
+            supply = f"pwl({pwl(1, [], corner.vdd, rise)})" if rise else f"{corner.vdd:g}"
+            values = common_values(cell, corner, netlist, latch, case.name)
             values |= {
-                "clock": pwl(1 - latch.open_level, clock_steps, corner.vdd),
-                "data": pwl(previous, data_steps, corner.vdd),
+                "supply": supply,
+                "clock": pwl(stimulus.clock_start, stimulus.clock, corner.vdd, rise),
+                "data": pwl(stimulus.data_start, stimulus.data, corner.vdd, rise),
                 "injections": "\n".join(injections),
+                "fine": fine_steps(start + FINE_SETTLE),
                 "step": "1n",
                 "max_step": "2n",
                 "stop": nanoseconds(stop),
+                "initial": "uic" if rise else "",
                 "measures": "\n".join(measures),
             }
-            runs.append(Run("retention", cell, corner, case, render("retention.sp", values), names,
-                            {"stored": stored, "previous": previous, "nodes": latch.storage,
+            runs.append(Run("retention", cell, corner, case.name, render("retention.sp", values), names,
+                            {"stored": case.stored, "previous": case.previous, "nodes": latch.storage,
                              "watched": latch.watched}))
     return runs
 
@@ -478,9 +566,11 @@ def judge_retention(run: Run, measured: dict) -> dict:
         movements[node] = movement(measured[f"start_{key}"], measured[f"low_{key}"], measured[f"high_{key}"])
     verdict = retention_verdict(movements, vdd)
     q_ok = q_unchanged(measured["start_q"], measured["low_q"], measured["high_q"], stored, vdd)
-    prior_ok = logic_level(measured["prior_q"], vdd) == previous
 
-    lines = [f"  Q    before the write {measured['prior_q']:6.3f} V  expect {previous}  {'ok' if prior_ok else 'FAIL'}"]
+    lines, prior_ok = [], True
+    if previous is not None:
+        prior_ok = logic_level(measured["prior_q"], vdd) == previous
+        lines.append(f"  Q    before the write {measured['prior_q']:6.3f} V  expect {previous}  {'ok' if prior_ok else 'FAIL'}")
     for node in run.context["nodes"]:
         key = node.lower()
         margin = verdict["margins"][node]
@@ -496,6 +586,68 @@ def judge_retention(run: Run, measured: dict) -> dict:
     node, margin = worst_margin(verdict["margins"].items())
     lines.append(f"  limit {verdict['limit'] * 1e3:.1f} mV, run margin {margin * 1e3:.2f} mV at {node}")
     return {"passed": verdict["passed"] and q_ok and prior_ok, "lines": lines, "margins": verdict["margins"]}
+
+
+# ------------------------------------------------------------------------
+# Known misses
+# ------------------------------------------------------------------------
+
+PENDING     = ROOT / "signoff" / "pending"
+PENDING_KEY = re.compile(r"(?P<cell>\w+):retention:(?P<corner>\w+)/(?P<case>\w+)")
+
+
+def pending_misses(text: str, cell: str, corners) -> dict:
+    """Reason by (corner, case) of every pending row keyed CELL:retention:CORNER/CASE.
+
+    Any row that starts with CELL:retention and does not read as such a key
+    followed by a reason of three words or more is an error, because a
+    mistyped key would otherwise leave a failing case unlisted without
+    saying why.
+    """
+    prefix = f"{cell}:retention"
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(prefix):
+            continue
+        match = PENDING_KEY.fullmatch(words[0])
+        reason = words[1].strip() if len(words) == 2 else ""
+        if match is None or match["cell"] != cell or match["corner"] not in corners or len(reason.split()) < 3:
+            raise BenchError(f"pending line {number}: cannot read {line.strip()!r}")
+        key = (match["corner"], match["case"])
+        if key in rows:
+            raise BenchError(f"pending line {number}: {words[0]} listed twice")
+        rows[key] = reason
+    return rows
+
+
+def read_pending(cell: str, corners, path: Path = PENDING) -> dict:
+    if not path.is_file():
+        raise BenchError(f"pending list {path} not found")
+    return pending_misses(path.read_text(), cell, corners)
+
+
+def sort_misses(runs: list, rows: dict, cell: str) -> dict:
+    """Failing runs split into known misses, listed in pending, and problems.
+
+    A failing run without a row, a row whose run passes and a row that
+    names no run are all problems.
+    """
+    known, problems, ran = [], [], set()
+    for run in runs:
+        key = (run["corner"], run["case"])
+        ran.add(key)
+        label = f"{cell}:retention:{run['corner']}/{run['case']}"
+        if run["passed"] and key in rows:
+            problems.append(f"{label} passes, and its pending row must be removed")
+        elif key in rows:
+            node, margin = worst_margin(run["margins"].items())
+            known.append(f"{label} known miss, margin {margin * 1e3:.2f} mV at {node}: {rows[key]}")
+        elif not run["passed"]:
+            problems.append(f"{label} fails and has no pending row\n" + "\n".join(run["lines"]))
+    for corner, case in sorted(set(rows) - ran):
+        problems.append(f"{cell}:retention:{corner}/{case} is pending but no such case was run")
+    return {"known": known, "problems": problems}
 
 
 # ------------------------------------------------------------------------

@@ -8,10 +8,11 @@ Retention bench ${cell} at ${corner}, ${case}
 .temp ${temp}
 
 * Supplies
-vvdd vdd 0 ${vdd}
+* Power-up cases ramp VDD from 0 V and skip the operating point (uic).
+vvdd vdd 0 ${supply}
 vvss vss 0 0
 
-* Previous bit, stored bit, then stop the clock
+* Writes, then the clock stops
 vclock clock 0 pwl(${clock})
 vdata  data  0 pwl(${data})
 
@@ -24,7 +25,13 @@ ${instance}
 * collects exactly 5 fC in the window.
 ${injections}
 
-.tran ${step} ${stop} 0 ${max_step}
+* Fine steps
+* Breakpoints every 10 ps hold ngspice to a fine step through the writes
+* and the first 10 ns of the window. With a 2 ns step across the close,
+* PDH started the window about 40 mV off after a 0.3 ns setup write.
+${fine}
+
+.tran ${step} ${stop} 0 ${max_step} ${initial}
 
 * Start, lowest and highest value of each node
 ${measures}

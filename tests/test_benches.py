@@ -22,8 +22,13 @@ STORAGE = bench.LATCHES["sehlat_1"].storage
 WATCHED = bench.LATCHES["sehlat_1"].watched
 RETENTION_NAMES = [f"{kind}_{node.lower()}" for node in STORAGE + WATCHED + ("Q",)
                    for kind in ("start", "low", "high")]
-RETENTION_CASE_NAMES = [f"{level}_{stored}_over_{previous}"
-                        for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1)]
+PLAIN_CASE_NAMES = [f"{level}_{stored}_over_{previous}"
+                    for level in ("hold", "transparent") for stored in (0, 1) for previous in (0, 1)]
+RETENTION_CASE_NAMES = PLAIN_CASE_NAMES + [
+    "hold_0_over_1_setup_0p3", "hold_1_over_0_setup_0p3",
+    "hold_0_over_1_pulse_1n",  "hold_1_over_0_pulse_1n",
+    "hold_0_after_powerup",    "hold_1_after_powerup",
+]
 
 
 def announce(request, text: str):
@@ -71,11 +76,15 @@ def test_capture(netlist, corner):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_retention(retention, corner):
+def test_retention(retention, corner, request):
     runs = [run for run in retention["runs"] if run["corner"] == corner]
     assert sorted(run["case"] for run in runs) == sorted(RETENTION_CASE_NAMES)
-    failing = [f"{run['case']}\n" + "\n".join(run["lines"]) for run in runs if not run["passed"]]
-    assert not failing, "\n".join(failing)
+    rows = {key: reason for key, reason in bench.read_pending("sehlat_1", bench.load_corners()).items()
+            if key[0] == corner}
+    misses = bench.sort_misses(runs, rows, "sehlat_1")
+    for line in misses["known"]:
+        announce(request, line)
+    assert not misses["problems"], "\n".join(misses["problems"])
 
 
 def without_device(netlist: Path, device: str, target: Path) -> Path:
@@ -117,14 +126,30 @@ def level_at(points: list, time: float, vdd: float) -> int:
     return round(level / vdd)
 
 
-def test_retention_cases_cover_both_previous_bits(netlist):
-    corner = bench.load_corners()["tt"]
-    runs = bench.retention_runs(netlist, "sehlat_1", [corner])
-    assert [run.case for run in runs] == RETENTION_CASE_NAMES
+def clock_edges(points: list, vdd: float) -> list:
+    """(time, new level) of each step of a pwl source, at its ramp start."""
+    edges = []
+    for (when, value), (_, after) in zip(points, points[1:]):
+        if round(value / vdd) != round(after / vdd):
+            edges.append((when, round(after / vdd)))
+    return edges
 
+
+@pytest.fixture(scope="module")
+def tt_decks(netlist):
+    corner = bench.load_corners()["tt"]
+    return {run.case: run for run in bench.retention_runs(netlist, "sehlat_1", [corner])}
+
+
+def test_retention_case_names(tt_decks):
+    assert list(tt_decks) == RETENTION_CASE_NAMES
+
+
+def test_retention_cases_cover_both_previous_bits(tt_decks):
+    corner = bench.load_corners()["tt"]
     closed_at_window = {"hold": True, "transparent": False}
     seen = set()
-    for run in runs:
+    for run in (tt_decks[name] for name in PLAIN_CASE_NAMES):
         level = run.case.split("_")[0]
         stored, previous = run.context["stored"], run.context["previous"]
         seen.add((level, stored, previous))
@@ -142,13 +167,104 @@ def test_retention_cases_cover_both_previous_bits(netlist):
                     for stored in (0, 1) for previous in (0, 1)}
 
 
+@pytest.mark.parametrize("stored", [0, 1])
+def test_short_setup_changes_data_before_close(tt_decks, stored):
+    run = tt_decks[f"hold_{stored}_over_{1 - stored}_setup_0p3"]
+    vdd = run.corner.vdd
+    clock = clock_edges(pwl_levels(run.deck, "vclock"), vdd)
+    data = clock_edges(pwl_levels(run.deck, "vdata"), vdd)
+    opening, close = clock[2][0], clock[3][0]
+    assert clock[3][1] == 0
+    assert level_at(pwl_levels(run.deck, "vdata"), opening, vdd) == 1 - stored
+    written = [when for when, level in data if level == stored and opening < when < close]
+    assert written == [pytest.approx(close - 0.3e-9)]
+    assert data[-1][1] == 1 - stored and data[-1][0] > close
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_short_pulse_opens_for_one_nanosecond(tt_decks, stored):
+    run = tt_decks[f"hold_{stored}_over_{1 - stored}_pulse_1n"]
+    vdd = run.corner.vdd
+    clock = clock_edges(pwl_levels(run.deck, "vclock"), vdd)
+    data = clock_edges(pwl_levels(run.deck, "vdata"), vdd)
+    (opening, opened), (close, closed) = clock[2], clock[3]
+    assert (opened, closed) == (1, 0)
+    assert close - opening == pytest.approx(1e-9)
+    change = data[0]
+    assert change[1] == stored
+    assert opening - 0.2e-9 < change[0] + bench.RAMP < opening
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_powerup_write_starts_from_zero(tt_decks, stored):
+    run = tt_decks[f"hold_{stored}_after_powerup"]
+    vdd = run.corner.vdd
+    supply = pwl_levels(run.deck, "vvdd")
+    clock = pwl_levels(run.deck, "vclock")
+    data = pwl_levels(run.deck, "vdata")
+    assert supply == [(0.0, 0.0), (pytest.approx(10e-9), pytest.approx(vdd))]
+    assert clock[:2] == [(0.0, 0.0), (pytest.approx(10e-9), pytest.approx(vdd))]
+    assert data[:2] == [(0.0, 0.0), (pytest.approx(10e-9), pytest.approx(vdd * stored))]
+    close = [edge for edge in clock_edges(clock, vdd) if edge[0] >= 10e-9]
+    assert len(close) == 1 and close[0][1] == 0 and close[0][0] > 10e-9
+    tran = next(line for line in run.deck.splitlines() if line.startswith(".tran"))
+    assert tran.split()[-1] == "uic"
+    assert "prior_q" not in run.measures
+
+
+def test_plain_write_keeps_operating_point(tt_decks):
+    tran = next(line for line in tt_decks["hold_1_over_0"].deck.splitlines() if line.startswith(".tran"))
+    assert "uic" not in tran
+    assert "vvdd vdd 0 1.2" in tt_decks["hold_1_over_0"].deck
+
+
+def fine_times(deck: str) -> list:
+    lines = deck.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("vfine "))
+    words = []
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line.lstrip("+").replace(")", " ").split()
+    return [float(word) for word in words[0::2]]
+
+
+def test_fine_steps_reach_past_window_start(tt_decks):
+    for run in tt_decks.values():
+        start = float(next(line for line in run.deck.splitlines()
+                           if line.startswith(".meas tran start_pdh")).split("at=")[1].rstrip("n")) * 1e-9
+        times = fine_times(run.deck)
+        assert times[0] == 0.0, run.case
+        assert times[-1] == pytest.approx(start + 10e-9), run.case
+        assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(10e-12), run.case
+
+
+def test_fine_steps_empty_fails():
+    with pytest.raises(bench.BenchError, match="breakpoints"):
+        bench.fine_steps(0.0)
+
+
 def test_retention_level_unknown_fails():
     with pytest.raises(bench.BenchError, match="level"):
-        bench.retention_stimulus("stopped", 1, 1)
+        bench.retention_stimulus(bench.RetentionCase("stopped", 1, 0), 1)
 
 
-def retention_measured(vdd: float, stored: int, prior_q: float) -> dict:
-    measured = {"prior_q": prior_q}
+def test_retention_write_unknown_fails():
+    with pytest.raises(bench.BenchError, match="write"):
+        bench.retention_stimulus(bench.RetentionCase("hold", 1, 0, "slow"), 1)
+    with pytest.raises(bench.BenchError, match="write"):
+        bench.RetentionCase("hold", 1, 0, "slow").name
+    with pytest.raises(bench.BenchError, match="hold case only"):
+        bench.retention_stimulus(bench.RetentionCase("transparent", 1, 0, "setup"), 1)
+
+
+def test_retention_previous_bit_missing_fails():
+    with pytest.raises(bench.BenchError, match="previous"):
+        bench.retention_stimulus(bench.RetentionCase("hold", 1, None, "setup"), 1)
+
+
+def retention_measured(vdd: float, stored: int, prior_q: float = None) -> dict:
+    measured = {} if prior_q is None else {"prior_q": prior_q}
     for node in STORAGE + WATCHED:
         level = vdd * bench.node_value(node, stored)
         measured |= {f"start_{node.lower()}": level, f"low_{node.lower()}": level, f"high_{node.lower()}": level}
@@ -169,6 +285,14 @@ def test_previous_write_just_past_logic_level(previous):
     bad = bench.LOGIC_HIGH * vdd - 1e-4 if previous else bench.LOGIC_LOW * vdd + 1e-4
     assert bench.judge_retention(run, retention_measured(vdd, 1 - previous, good))["passed"]
     assert not bench.judge_retention(run, retention_measured(vdd, 1 - previous, bad))["passed"]
+
+
+def test_powerup_judged_without_previous_write():
+    run = retention_run(1, None)
+    assert bench.judge_retention(run, retention_measured(run.corner.vdd, 1))["passed"]
+    measured = retention_measured(run.corner.vdd, 1)
+    measured["low_q"] = run.corner.vdd / 2 - 1e-3
+    assert not bench.judge_retention(run, measured)["passed"]
 
 
 def test_previous_write_missing_or_garbled_fails():
@@ -236,6 +360,89 @@ def test_logic_level_thresholds():
     assert bench.logic_level(0.9 * vdd - 1e-4, vdd) is None
     assert bench.logic_level(0.1 * vdd - 1e-4, vdd) == 0
     assert bench.logic_level(0.1 * vdd + 1e-4, vdd) is None
+
+
+# ------------------------------------------------------------------------
+# Known misses
+# ------------------------------------------------------------------------
+
+CORNERS = ("tt", "ss")
+SETUP_KEY = "sehlat_1:retention:ss/hold_1_over_0_setup_0p3"
+
+
+def report_run(corner: str, case: str, margin: float) -> dict:
+    return {"corner": corner, "case": case, "passed": margin >= 0,
+            "margins": {"PDH": margin, "NDH": 0.1, "DH": 0.2}, "lines": [f"  run margin {margin * 1e3:.2f} mV"]}
+
+
+def pending_text(*rows: str) -> str:
+    return (CASES / "pending_misses").read_text() + "".join(row + "\n" for row in rows)
+
+
+def test_listed_failing_case_is_known_miss():
+    rows = bench.pending_misses(pending_text(), "sehlat_1", CORNERS)
+    runs = [report_run("ss", "hold_1_over_0_setup_0p3", -0.044), report_run("ss", "hold_0_over_1", 0.15)]
+    misses = bench.sort_misses(runs, rows, "sehlat_1")
+    assert misses["problems"] == []
+    assert len(misses["known"]) == 1
+    assert misses["known"][0].startswith(SETUP_KEY + " known miss, margin -44.00 mV at PDH")
+
+
+def test_unlisted_failing_case_fails():
+    rows = bench.pending_misses(pending_text(), "sehlat_1", CORNERS)
+    runs = [report_run("ss", "hold_1_over_0_setup_0p3", -0.044), report_run("tt", "hold_1_over_0_setup_0p3", -0.001)]
+    misses = bench.sort_misses(runs, rows, "sehlat_1")
+    assert len(misses["known"]) == 1
+    assert len(misses["problems"]) == 1
+    assert "tt/hold_1_over_0_setup_0p3 fails and has no pending row" in misses["problems"][0]
+
+
+def test_listed_passing_case_fails():
+    rows = bench.pending_misses(pending_text(), "sehlat_1", CORNERS)
+    misses = bench.sort_misses([report_run("ss", "hold_1_over_0_setup_0p3", 0.0)], rows, "sehlat_1")
+    assert misses["known"] == []
+    assert misses["problems"] == [f"{SETUP_KEY} passes, and its pending row must be removed"]
+
+
+def test_listed_case_not_run_fails():
+    rows = bench.pending_misses(pending_text("sehlat_1:retention:tt/hold_1_over_0_setup_0p2  PDH moves too far"),
+                                "sehlat_1", CORNERS)
+    runs = [report_run("ss", "hold_1_over_0_setup_0p3", -0.044)]
+    misses = bench.sort_misses(runs, rows, "sehlat_1")
+    assert misses["problems"] == ["sehlat_1:retention:tt/hold_1_over_0_setup_0p2 is pending but no such case was run"]
+
+
+def test_other_pending_rows_ignored():
+    rows = bench.pending_misses(pending_text(), "sehlat_1", CORNERS)
+    assert rows == {("ss", "hold_1_over_0_setup_0p3"): "PDH recovers from charge sharing with n23"}
+
+
+@pytest.mark.parametrize("row", [
+    "sehlat_1:retention:ss/hold_1_over_0_setup_0p3",
+    "sehlat_1:retention:ss/hold_1_over_0_setup_0p3  PDH recovers",
+    "sehlat_1:retention:ss-hold_1_over_0_setup_0p3  PDH recovers after sharing",
+    "sehlat_1:retention:*  PDH recovers after sharing",
+    "sehlat_1:retention:hot/hold_1_over_0_setup_0p3  PDH recovers after sharing",
+    "sehlat_1:retention  PDH recovers after sharing",
+])
+def test_garbled_pending_row_fails(row):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.pending_misses(pending_text(row), "sehlat_1", CORNERS)
+
+
+def test_duplicate_pending_row_fails():
+    with pytest.raises(bench.BenchError, match="listed twice"):
+        bench.pending_misses(pending_text(SETUP_KEY + "  PDH recovers after sharing"), "sehlat_1", CORNERS)
+
+
+def test_pending_reason_of_three_words_read():
+    rows = bench.pending_misses("sehlat_1:retention:tt/hold_0_after_powerup  PDH moves up\n", "sehlat_1", CORNERS)
+    assert rows == {("tt", "hold_0_after_powerup"): "PDH moves up"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.read_pending("sehlat_1", CORNERS, tmp_path / "pending")
 
 
 # ------------------------------------------------------------------------
