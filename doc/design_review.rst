@@ -155,6 +155,8 @@ The bench now follows the architecture's definition of the storage nodes, the th
      - 11.36
      - NDH, hold of 1 over 1
 
+Later runs of the bench take steps of at most 10 ps through each write, which moved PDH at the start of one window by 36 mV against a run at 10 ps throughout. With that step (bench of commit 273c9d8) the margins are 84.09 mV at tt (NDH, hold of 1 over 1) and 112.32 mV at ss (PDH, transparent 0 over 1).
+
 The review of the capacitor change is summarised in Section 3.2.
 
 3.2 Review of the mid-node capacitors
@@ -173,7 +175,7 @@ The capacitor change was reviewed from the requirement and the change alone, on 
    * - F1
      - high
      - Writing 1 over a stored 0 with D settled 0.3 ns before GATE falls (ss) or with a 1 ns GATE pulse (tt). n23, held near its old 0 by PC3, shares charge onto PDH through P3 at the close, PDH falls to 0.72 V, and the 1 nA then moves it 367 mV back toward VDD (margin -151 mV). The present netlist fails the same cases by -44 mV (ss) and -32 mV (tt), and a write right after power-up by -134 mV (tt) and -95 mV (ss).
-     - The change was not adopted. The short-setup, short-pulse and power-up writes are cases of the project's retention bench, and each one that fails stays on signoff/pending as a known miss until the circuit is changed.
+     - The change was not adopted. The short-setup, short-pulse and power-up writes became cases of the project's retention bench, where a failing case stays on signoff/pending as a known miss. On that bench (commit 273c9d8) all six pass at both corners, the tightest by 126.57 mV (ss, 0 over 1 with 0.3 ns setup), so the review's failures of the present netlist were not reproduced. The two benches differ in edge rates and loads, and which difference decides it was not found.
    * - F2
      - low
      - A single 1.0 um NMOS does not fit the lower NMOS row, whose diffusion may rise to 0.96 um under rule NW.d, so NC3 would need two fingers and another poly column.

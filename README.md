@@ -69,3 +69,15 @@ The table compares sehlat_1 with the kit's latch of the same function, sg13g2_dl
 | sg13g2_dlhq_1 | 8.16 by 3.78 | 30.84 | 1.00 | the kit's LEF |
 
 sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the difference goes to the five crossing columns under the VDD rail, which carry D, CK, CKB and DH (twice) between the two halves.
+
+## 6 Schematic benches
+
+Before a cell is drawn, its schematic passes the capture and retention benches of benches/bench.py at tt and ss, and `make test` runs both. The retention bench stops the clock at each level for 5 us with 1 nA on each storage node (PDH, NDH and DH) in its strike direction, and fails when a node moves more than 20 % of VDD or Q changes. The table gives the smallest margin of sehlat_1 over all cases, from commit 273c9d8.
+
+| Corner | Limit (mV) | Margin (mV) | Case and node |
+|---|---|---|---|
+| tt | 240 | 84.09 | hold of 1 written over 1, NDH |
+| ss | 216 | 112.32 | transparent 0 written over 1, PDH |
+
+A retention case that fails and is listed on signoff/pending under sehlat_1:retention:CORNER/CASE is printed as a known miss. An unlisted failure, or a listed case that passes, fails the test.
+
