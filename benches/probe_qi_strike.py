@@ -6,8 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from bench import (BUILD, POOL_SIZE, LATCHES, BenchError, Run, common_values, execute_all, load_corners,
-                   nanoseconds, probe, pwl, render, strike_direction)
+from bench import (BUILD, DATA_FLIP, POOL_SIZE, LATCHES, WRITE_CLOSE, WRITE_OPEN, BenchError, Run, common_values,
+                   execute_all, load_corners, nanoseconds, probe, pwl, render, strike_direction)
 
 CASES   = (("QI", 0), ("PDH", 0), ("QI", 1))
 CHARGES = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
@@ -15,9 +15,6 @@ CHARGES = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
 COLLECTION = 200e-12
 TRACK      = 50e-12
 
-WRITE_OPEN   = 1e-9
-WRITE_CLOSE  = 3e-9
-DATA_FLIP    = 4e-9
 STRIKE_TIME  = 6e-9
 UPSET_WINDOW = 5e-9
 
