@@ -4,22 +4,21 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-from string import Template
 
-ROOT      = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sim import runner  # noqa: E402
+from sim.runner import (Corner, SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402,F401
+                        parse_measurements, run_pool, subckt_ports, write_deck)
+
 BENCHES   = ROOT / "benches"
-LIMITS    = ROOT / "signoff" / "sehcells.limits.toml"
 BUILD     = ROOT / "build" / "bench"
-KIT       = "ihp-sg13g2"
 POOL_SIZE = 3
 
 RAMP            = 50e-12
@@ -29,34 +28,12 @@ RETENTION_LIMIT = 0.2
 LEAKAGE         = 1e-9
 
 
-class BenchError(Exception):
-    pass
+BenchError = SimError
 
 
 # ------------------------------------------------------------------------
-# Corners and cells
+# Cells
 # ------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-
-def load_corners(path: Path = LIMITS) -> dict:
-    if not path.is_file():
-        raise BenchError(f"corner table {path} not found")
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    corners = {}
-    for row in table.get("corner", []):
-        corners[row["name"]] = Corner(row["name"], f"mos_{row['process']}", float(row["vdd"]), float(row["temp"]))
-    if not corners:
-        raise BenchError(f"{path}: no [[corner]] rows")
-    return corners
-
 
 @dataclass(frozen=True)
 class Latch:
@@ -107,42 +84,6 @@ def probe(node: str) -> str:
 
 
 # ------------------------------------------------------------------------
-# Netlist under test
-# ------------------------------------------------------------------------
-
-def subckt_ports(netlist: Path, cell: str) -> list:
-    """Ports of .SUBCKT cell in netlist, continuation lines joined."""
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} not found")
-    logical = []
-    for line in netlist.read_text().splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    for line in logical:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-            if not ports:
-                raise BenchError(f"{netlist}: .SUBCKT {cell} has no ports")
-            return ports
-    raise BenchError(f"{netlist}: no .SUBCKT {cell}")
-
-
-def instance_line(netlist: Path, cell: str, nets: dict) -> str:
-    ports = subckt_ports(netlist, cell)
-    by_name = {name.upper(): net for name, net in nets.items()}
-    unknown = [port for port in ports if port.upper() not in by_name]
-    if unknown:
-        raise BenchError(f"{netlist}: port {', '.join(unknown)} of {cell} is not driven by the bench")
-    missing = sorted(set(by_name) - {port.upper() for port in ports})
-    if missing:
-        raise BenchError(f"{netlist}: {cell} lacks port {', '.join(missing)}")
-    return "xdut " + " ".join(by_name[port.upper()] for port in ports) + f" {cell}"
-
-
-# ------------------------------------------------------------------------
 # Stimulus helpers
 # ------------------------------------------------------------------------
 
@@ -182,87 +123,17 @@ class Run:
     context: dict = field(default_factory=dict)
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-
-
-def models_path() -> Path:
-    return pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-
-
 def render(template: str, values: dict) -> str:
-    text = (BENCHES / template).read_text()
-    try:
-        return Template(text).substitute(values)
-    except KeyError as missing:
-        raise BenchError(f"{template}: no value for {missing}") from None
+    return runner.render(BENCHES / template, values)
 
 
 def run_folder(run: Run, build: Path) -> Path:
     return build / run.bench / run.cell / run.corner.name / run.case
 
 
-def prepare(run: Run, folder: Path) -> Path:
-    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"kit .spiceinit {spiceinit} not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
-    deck = folder / "deck.sp"
-    deck.write_text(run.deck)
-    return deck
-
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror\b", re.IGNORECASE)
-
-
-def ngspice(folder: Path, deck: Path, program: str = "ngspice") -> str:
-    executable = shutil.which(program)
-    if executable is None:
-        raise BenchError(f"{program} not found on PATH")
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
-    result = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise BenchError(f"{folder}: ngspice reported: {errors[0]}")
-    return result.stdout
-
-
-MEASURE_LINE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*(\S+)(.*)$", re.IGNORECASE)
-
-
-def parse_measurements(text: str, names: list) -> dict:
-    """Values of the named .meas results in ngspice batch output."""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"measurement {name}: cannot read {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"measurement {name}: value {match.group(2)!r}")
-        if name in found and found[name] != value:
-            raise BenchError(f"measurement {name}: given twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"measurement {', '.join(missing)} missing from ngspice output")
-    return found
-
-
 def execute(run: Run, build: Path, program: str = "ngspice") -> dict:
     folder = run_folder(run, build)
-    deck = prepare(run, folder)
+    deck = write_deck(folder, run.deck)
     try:
         return parse_measurements(ngspice(folder, deck, program), run.measures)
     except BenchError as error:
@@ -270,9 +141,7 @@ def execute(run: Run, build: Path, program: str = "ngspice") -> dict:
 
 
 def execute_all(runs: list, build: Path, jobs: int = POOL_SIZE, program: str = "ngspice") -> list:
-    jobs = max(1, min(jobs, POOL_SIZE, len(runs)))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda run: execute(run, build, program), runs))
+    return run_pool(lambda run: execute(run, build, program), runs, min(jobs, POOL_SIZE))
 
 
 def common_values(cell: str, corner: Corner, netlist: Path, latch: Latch, case: str) -> dict:

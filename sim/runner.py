@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------------
+# runner.py  Run folders, batch ngspice runs and measurements
+# ------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sehcells.limits.toml"
+KIT    = "ihp-sg13g2"
+
+
+class SimError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Corners and kit files
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path: Path = LIMITS) -> dict:
+    if not path.is_file():
+        raise SimError(f"corner table {path} not found")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for row in table.get("corner", []):
+        corners[row["name"]] = Corner(row["name"], f"mos_{row['process']}", float(row["vdd"]), float(row["temp"]))
+    if not corners:
+        raise SimError(f"{path}: no [[corner]] rows")
+    return corners
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def models_path() -> Path:
+    return pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def kit_environment() -> dict:
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
+
+
+def executable(program: str) -> str:
+    found = shutil.which(program)
+    if found is None:
+        raise SimError(f"{program} not found on PATH")
+    return found
+
+
+# ------------------------------------------------------------------------
+# Decks and run folders
+# ------------------------------------------------------------------------
+
+def render(template: Path, values: dict) -> str:
+    text = Path(template).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as missing:
+        raise SimError(f"{Path(template).name}: no value for {missing}") from None
+
+
+def prepare_folder(folder: Path) -> Path:
+    """Run folder with the kit's .spiceinit, held to one thread.
+
+    OMP_NUM_THREADS alone still leaves ngspice two threads, so every
+    folder gets its own num_threads setting.
+    """
+    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SimError(f"kit .spiceinit {spiceinit} not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    return folder
+
+
+def write_deck(folder: Path, text: str, name: str = "deck.sp") -> Path:
+    prepare_folder(folder)
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+# ------------------------------------------------------------------------
+# Netlist under test
+# ------------------------------------------------------------------------
+
+def subckt_ports(netlist: Path, cell: str) -> list:
+    """Ports of .SUBCKT cell in netlist, continuation lines joined."""
+    if not netlist.is_file():
+        raise SimError(f"netlist {netlist} not found")
+    logical = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    for line in logical:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise SimError(f"{netlist}: .SUBCKT {cell} has no ports")
+            return ports
+    raise SimError(f"{netlist}: no .SUBCKT {cell}")
+
+
+def instance_line(netlist: Path, cell: str, nets: dict) -> str:
+    ports = subckt_ports(netlist, cell)
+    by_name = {name.upper(): net for name, net in nets.items()}
+    unknown = [port for port in ports if port.upper() not in by_name]
+    if unknown:
+        raise SimError(f"{netlist}: port {', '.join(unknown)} of {cell} is not driven by the bench")
+    missing = sorted(set(by_name) - {port.upper() for port in ports})
+    if missing:
+        raise SimError(f"{netlist}: {cell} lacks port {', '.join(missing)}")
+    return "xdut " + " ".join(by_name[port.upper()] for port in ports) + f" {cell}"
+
+
+# ------------------------------------------------------------------------
+# Batch runs
+# ------------------------------------------------------------------------
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|\berror\b", re.IGNORECASE)
+
+
+def error_lines(text: str) -> list:
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def ngspice(folder: Path, deck: Path, program: str = "ngspice") -> str:
+    """Batch run of deck in folder; stdout, or SimError on any error line."""
+    result = subprocess.run([executable(program), "-b", deck.name], cwd=folder, env=kit_environment(),
+                            capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimError(f"{folder}: ngspice exited with {result.returncode}")
+    errors = error_lines(result.stdout + result.stderr)
+    if errors:
+        raise SimError(f"{folder}: ngspice reported: {errors[0]}")
+    return result.stdout
+
+
+# ------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------
+
+MEASURE_LINE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*(\S+)(.*)$", re.IGNORECASE)
+
+
+def read_number(name: str, word: str) -> float:
+    try:
+        value = float(word)
+    except ValueError:
+        raise SimError(f"measurement {name}: cannot read {word!r}") from None
+    if not math.isfinite(value):
+        raise SimError(f"measurement {name}: value {word!r}")
+    return value
+
+
+def parse_measurements(text: str, names: list) -> dict:
+    """Values of the named .meas results in ngspice output."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in names:
+            continue
+        value = read_number(name, match.group(2))
+        if name in found and found[name] != value:
+            raise SimError(f"measurement {name}: given twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimError(f"measurement {', '.join(missing)} missing from ngspice output")
+    return found
+
+
+# ------------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------------
+
+def pool_size() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def run_pool(work, items: list, jobs: int | None = None) -> list:
+    """work(item) for every item, jobs at a time, results in item order."""
+    if not items:
+        return []
+    jobs = max(1, min(jobs or pool_size(), len(items)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(work, items))
