@@ -1,0 +1,801 @@
+# ------------------------------------------------------------------------
+# characterise.py  Timing, power and pin figures from ngspice
+# ------------------------------------------------------------------------
+
+import argparse
+import json
+import resource
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest  # noqa: E402
+from sim.runner import (Corner, SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402
+                        parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
+from sim.session import Session  # noqa: E402
+
+SETTINGS = ROOT / "char" / "settings.toml"
+TABLE    = ROOT / "cells" / "common" / "cells.toml"
+BUILD    = ROOT / "build" / "char"
+
+NS = 1e-9
+PF = 1e-12
+
+# Straight input ramps, so the 20 % to 80 % slew is 0.6 of the full ramp
+SLEW_SHARE = 0.6
+
+# Nodes of the SEH latch set by .ic for a held state
+HELD_NODES = ("pdh", "ndh", "dh", "qi", "n23", "n32", "n56", "n65")
+
+
+class CharError(Exception):
+    pass
+
+
+def load_settings(path: Path = SETTINGS) -> dict:
+    if not path.is_file():
+        raise CharError(f"settings {path} not found")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def load_cell(cell: str, path: Path = TABLE) -> dict:
+    if not path.is_file():
+        raise CharError(f"cell table {path} not found")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if cell not in table:
+        raise CharError(f"{path}: no cell {cell}")
+    if table[cell].get("kind") != "latch":
+        raise CharError(f"{cell}: the characteriser has no plan for kind {table[cell].get('kind')!r}")
+    return table[cell]
+
+
+# ------------------------------------------------------------------------
+# Waveforms and decks
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Wave:
+    """Source that starts at a level and ramps to each level in turn.
+
+    Edge k starts at parameter NET_tK and lasts NET_rK, so one deck serves
+    every step of a session. A level is 0, 1 or the name of a parameter
+    that holds a voltage.
+    """
+    net: str
+    start: int
+    levels: tuple = ()
+
+    def pwl(self, vdd: float) -> str:
+        def volts(level):
+            return f"{{{level}}}" if isinstance(level, str) else f"{level * vdd:g}"
+
+        level = self.start
+        points = [f"0 {volts(level)}"]
+        for number, target in enumerate(self.levels):
+            begin, length = f"{self.net}_t{number}", f"{self.net}_r{number}"
+            points += [f"{{{begin}}} {volts(level)}", f"{{{begin}+{length}}} {volts(target)}"]
+            level = target
+        points.append(f"1 {volts(level)}")
+        return " ".join(points)
+
+    def defaults(self, vdd: float) -> dict:
+        values = {}
+        for number, level in enumerate(self.levels):
+            values[f"{self.net}_t{number}"] = (1 + 10 * number) * NS
+            values[f"{self.net}_r{number}"] = 1 * NS
+            if isinstance(level, str):
+                values[level] = vdd
+        return values
+
+
+def ramp(slew_ns: float) -> float:
+    return slew_ns * NS / SLEW_SHARE
+
+
+def edge(net: str, number: int, middle: float, slew_ns: float) -> dict:
+    """Parameters of edge number of net with its 50 % point at middle."""
+    length = ramp(slew_ns)
+    return {f"{net}_t{number}": middle - length / 2, f"{net}_r{number}": length}
+
+
+@dataclass
+class Bench:
+    cell: str
+    corner: Corner
+    netlist: Path
+    pins: dict
+    settings: dict
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def deck(self, title: str, waves: list, held: dict | None = None, values: dict | None = None,
+             tail: tuple = ()) -> str:
+        simulator = self.settings["simulator"]
+        parameters = {"load": self.settings["constraint"]["load"] * PF}
+        for wave in waves:
+            parameters |= wave.defaults(self.vdd)
+        parameters |= values or {}
+        lines = [
+            f"* {self.cell} {title} at {self.corner.name}, {self.vdd:g} V, {self.corner.temp:g} C",
+            f".lib {models_path()} {self.corner.section}",
+            f".include {self.netlist.resolve()}",
+            f".temp {self.corner.temp:g}",
+            ".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
+            f".option {simulator['options']}",
+            f"vvdd vdd 0 {self.vdd:g}",
+            "vvss vss 0 0",
+        ]
+        lines += [f"v{wave.net} {wave.net} 0 pwl({wave.pwl(self.vdd)})" for wave in waves]
+        quiet = {"data", "clock"} - {wave.net for wave in waves}
+        if quiet:
+            raise CharError(f"{title}: no waveform for {', '.join(sorted(quiet))}")
+        lines += ["cload q 0 {load}", instance_line(self.netlist, self.cell, self.nets())]
+        if held:
+            lines.append(".ic " + " ".join(f"v(xdut.{node})={value:.6g}" for node, value in held.items()))
+        lines += list(tail) + [".end"]
+        return "\n".join(lines) + "\n"
+
+    def nets(self) -> dict:
+        return {self.pins["data"]: "data", self.pins["enable"]: "clock", self.pins["output"]: "q",
+                "VDD": "vdd", "VSS": "vss"}
+
+    # Measurement lines
+    def half(self) -> str:
+        return f"{0.5 * self.vdd:.6g}"
+
+    def delay(self, name: str, trigger: str, trigger_edge: str, target_edge: str) -> str:
+        return (f"meas tran {name} trig v({trigger}) val={self.half()} {trigger_edge} "
+                f"targ v(q) val={self.half()} {target_edge}")
+
+    def transition(self, name: str, target_edge: str) -> str:
+        low, high = f"{0.2 * self.vdd:.6g}", f"{0.8 * self.vdd:.6g}"
+        return f"meas tran {name} trig v(q) val={low} {target_edge} targ v(q) val={high} {target_edge}" \
+            if target_edge.startswith("rise") else \
+            f"meas tran {name} trig v(q) val={high} {target_edge} targ v(q) val={low} {target_edge}"
+
+    def analysis(self, window: float, stop: float) -> str:
+        simulator = self.settings["simulator"]
+        step = window / simulator["points"]
+        return f"tran {step:.6g} {stop:.6g} 0 {10 * step:.6g}"
+
+    def window(self, slew_ns: float, load_pf: float) -> float:
+        simulator = self.settings["simulator"]
+        return ramp(slew_ns) + (simulator["settle"] + simulator["settle_per_pf"] * load_pf) * NS
+
+
+def folder(build: Path, cell: str, corner: Corner, name: str) -> Path:
+    return build / cell / corner.name / name
+
+
+def energy(bench: Bench, charge: float, quiet_current: float, length: float, load_pf: float = 0.0) -> float:
+    """Energy in pJ drawn from VDD beyond leakage and a charged load.
+
+    charge is the integral of i(vvdd), which is negative while the supply
+    delivers current.
+    """
+    drawn = -bench.vdd * (charge - quiet_current * length)
+    return (drawn - load_pf * PF * bench.vdd ** 2) / PF
+
+
+# ------------------------------------------------------------------------
+# Held states
+# ------------------------------------------------------------------------
+
+def settle(bench: Bench, build: Path, data: int, stored: int) -> dict:
+    """Node voltages after a real write of stored, closing, and D set to data.
+
+    These start every session from a held state by .ic, at the levels
+    that a write leaves, which differ from the DC solution on the nodes
+    written through one pass device.
+    """
+    name = f"settle_{data}_{stored}"
+    waves = [Wave("data", stored, (data,)), Wave("clock", 1, (0,))]
+    parameters = edge("clock", 0, 1 * NS, 0.0186) | edge("data", 0, 3 * NS, 0.0186)
+    tail = [f".meas tran {node} find v(xdut.{node}) at=8n" for node in HELD_NODES]
+    tail += [".meas tran qend find v(q) at=8n", ".tran 10p 8n 0 100p"]
+    deck = bench.deck(name, waves, values=parameters, tail=tail)
+    run_folder = folder(build, bench.cell, bench.corner, name)
+    deck_path = write_deck(run_folder, deck)
+    measured = parse_measurements(ngspice(run_folder, deck_path), list(HELD_NODES) + ["qend"])
+    if logic(measured.pop("qend"), bench.vdd) != stored:
+        raise CharError(f"{bench.cell} {bench.corner.name} {name}: Q does not hold {stored}")
+    return measured
+
+
+def logic(value: float, vdd: float):
+    if value >= 0.9 * vdd:
+        return 1
+    if value <= 0.1 * vdd:
+        return 0
+    return None
+
+
+# ------------------------------------------------------------------------
+# Delay tables
+# ------------------------------------------------------------------------
+
+def delay_table(bench: Bench, build: Path, related: str, held: dict) -> dict:
+    """Q delay, transition and energy tables from D or from GATE.
+
+    From D the latch is open and D rises then falls. From GATE the latch
+    holds 0 with D high, opens (Q rises), closes, D falls, and it opens
+    again (Q falls).
+    """
+    index = bench.settings["index"]
+    points = [(slew, load) for slew in index["slew"] for load in index["load"]]
+    points.append((bench.settings["midpoint"]["slew"], bench.settings["midpoint"]["load"]))
+    if related == "data":
+        waves = [Wave("data", 0, (1, 0)), Wave("clock", 1)]
+        state = None
+    else:
+        waves = [Wave("data", 1, (0,)), Wave("clock", 0, (1, 0, 1))]
+        state = held
+    lead = bench.settings["simulator"]["lead"] * NS
+
+    rows = []
+    with Session(folder(build, bench.cell, bench.corner, f"{related}_to_q"), bench.deck(f"{related} to Q", waves, state)) as session:
+        for slew, load in points:
+            window = bench.window(slew, load)
+            first = lead + ramp(slew) / 2
+            if related == "data":
+                second = first + window
+                parameters = edge("data", 0, first, slew) | edge("data", 1, second, slew)
+                rise_edges, fall_edges = ("rise=1", "rise=1"), ("fall=1", "fall=1")
+                stop = second + window
+                fall_start = second - ramp(slew) / 2
+            else:
+                close, change = first + window, first + window + 0.5 * NS
+                second = change + 0.5 * NS + ramp(slew) / 2
+                parameters = (edge("clock", 0, first, slew) | edge("clock", 1, close, 0.0186)
+                              | edge("clock", 2, second, slew) | edge("data", 0, change, 0.0186))
+                rise_edges, fall_edges = ("rise=1", "rise=1"), ("rise=2", "fall=1")
+                stop = second + window
+                fall_start = second - ramp(slew) / 2
+            rise_start = first - ramp(slew) / 2
+            rise_end = rise_start + window
+            parameters["load"] = load * PF
+            measures = [
+                bench.delay("delay_rise", related, *rise_edges),
+                bench.delay("delay_fall", related, *fall_edges),
+                bench.transition("slew_rise", "rise=1"),
+                bench.transition("slew_fall", "fall=1"),
+                f"meas tran quiet_rise find i(vvdd) at={0.5 * rise_start:.6g}",
+                f"meas tran quiet_fall find i(vvdd) at={fall_start - 0.05 * NS:.6g}",
+                f"meas tran charge_rise integ i(vvdd) from={rise_start:.6g} to={rise_end:.6g}",
+                f"meas tran charge_fall integ i(vvdd) from={fall_start:.6g} to={stop:.6g}",
+                f"meas tran pin_rise integ i(v{related}) from={rise_start:.6g} to={rise_end:.6g}",
+                f"meas tran pin_fall integ i(v{related}) from={fall_start:.6g} to={stop:.6g}",
+            ]
+            values = session.step(parameters, bench.analysis(window, stop), measures)
+            rows.append({
+                "slew": slew, "load": load,
+                "cell_rise": values["delay_rise"] / NS, "cell_fall": values["delay_fall"] / NS,
+                "rise_transition": values["slew_rise"] / NS, "fall_transition": values["slew_fall"] / NS,
+                "rise_power": energy(bench, values["charge_rise"], values["quiet_rise"], rise_end - rise_start, load),
+                "fall_power": energy(bench, values["charge_fall"], values["quiet_fall"], stop - fall_start),
+                "pin_rise": -values["pin_rise"] / bench.vdd / PF,
+                "pin_fall": values["pin_fall"] / bench.vdd / PF,
+            })
+        steps = session.steps
+
+    for row in rows:
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if not row[key] > 0:
+                raise CharError(f"{bench.cell} {bench.corner.name} {related} to Q {key} {row[key]!r} "
+                                f"at slew {row['slew']} load {row['load']}")
+    midpoint = rows.pop()
+    tables = {}
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        tables[key] = [[row[key] for row in rows[start:start + len(index["load"])]]
+                       for start in range(0, len(rows), len(index["load"]))]
+    check = {}
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = interpolate(index["slew"], index["load"], tables[key], midpoint["slew"], midpoint["load"])
+        check[key] = {"table": table, "simulated": midpoint[key],
+                      "error_pct": 100 * (table - midpoint[key]) / midpoint[key]}
+    result = {"related": related, "tables": tables, "midpoint": check, "steps": steps}
+    if related == "data":
+        light = [row for row in rows if row["load"] == index["load"][0]]
+        result["pin"] = {"rise": [row["pin_rise"] for row in light], "fall": [row["pin_fall"] for row in light]}
+    return result
+
+
+# ------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------
+
+def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> dict:
+    """Setup or hold of a rising or falling D against the closing GATE edge.
+
+    setup: D moves before GATE falls by the margin, and Q must take the
+    new level with a D to Q delay at most pushout above its settled value.
+    hold: D moves after GATE falls by the margin, and Q must keep the old
+    level, never moving more than glitch of VDD towards the new one.
+    """
+    constraint = bench.settings["constraint"]
+    slews = bench.settings["index"]["constraint_slew"]
+    simulator = bench.settings["simulator"]
+    lead = simulator["lead"] * NS + ramp(max(slews))
+    hold_window = simulator["hold_window"] * NS
+    start = 0 if direction == "rise" else 1
+    waves = [Wave("data", start, (1 - start,)), Wave("clock", 1, (0,))]
+    final = 1 - start if kind == "setup" else start
+    edges = f"{direction}=1"
+
+    results = [[None] * len(slews) for _ in slews]
+    trials = [[None] * len(slews) for _ in slews]
+    settled = {}
+    with Session(folder(build, bench.cell, bench.corner, f"{kind}_{direction}"),
+                 bench.deck(f"{kind} of a {direction}", waves)) as session:
+
+        def run(data_slew: float, clock_slew: float, margin: float) -> dict:
+            if kind == "setup":
+                data_middle = lead
+                clock_middle = lead + margin * NS
+            else:
+                clock_middle = lead
+                data_middle = lead + margin * NS
+            stop = max(data_middle, clock_middle) + ramp(max(data_slew, clock_slew)) + hold_window
+            parameters = edge("data", 0, data_middle, data_slew) | edge("clock", 0, clock_middle, clock_slew)
+            measures = [f"meas tran qend find v(q) at={stop - 1e-12:.6g}",
+                        f"meas tran qlow min v(q) from={min(data_middle, clock_middle) - 0.5 * ramp(data_slew):.6g} to={stop:.6g}",
+                        f"meas tran qhigh max v(q) from={min(data_middle, clock_middle) - 0.5 * ramp(data_slew):.6g} to={stop:.6g}"]
+            optional = ()
+            if kind == "setup":
+                measures.append(bench.delay("delay", "data", edges, edges))
+                optional = ("delay",)
+            return session.step(parameters, bench.analysis(hold_window, stop), measures, optional)
+
+        def passes(data_slew: float, clock_slew: float, margin: float) -> bool:
+            values = run(data_slew, clock_slew, margin)
+            if logic(values["qend"], bench.vdd) != final:
+                return False
+            if kind == "setup":
+                limit = (1 + constraint["pushout"]) * settled[data_slew]
+                return values["delay"] is not None and values["delay"] <= limit
+            moved = values["qhigh"] if final == 0 else bench.vdd - values["qlow"]
+            return moved <= constraint["glitch"] * bench.vdd
+
+        previous = None
+        for row, column in serpentine(len(slews), len(slews)):
+            data_slew, clock_slew = slews[row], slews[column]
+            if kind == "setup" and data_slew not in settled:
+                values = run(data_slew, clock_slew, 1.0 + 2 * ramp(max(slews)) / NS)
+                if values["delay"] is None or logic(values["qend"], bench.vdd) != final:
+                    raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction}: no settled delay at slew {data_slew}")
+                settled[data_slew] = values["delay"]
+
+            # Start from the neighbour; a setup moves with the settled delay
+            if previous is None:
+                guess, width = constraint[f"{kind}_guess"], constraint["width"]
+            else:
+                last_row, last_column = previous
+                guess = results[last_row][last_column]
+                if kind == "setup":
+                    guess += (settled[data_slew] - settled[slews[last_row]]) / NS
+                width = constraint["width"] + constraint["width_per_slew"] * (
+                    abs(data_slew - slews[last_row]) + abs(clock_slew - slews[last_column]))
+
+            search = Search(lambda margin: passes(data_slew, clock_slew, margin),
+                            constraint["steps"], constraint["resolution"])
+            try:
+                results[row][column] = search.run(guess, width)
+            except SearchError as error:
+                raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction} at slews D {data_slew} "
+                                f"GATE {clock_slew}: {error}") from None
+            trials[row][column] = search.trials
+            previous = (row, column)
+        steps = session.steps
+
+    return {"kind": kind, "direction": direction, "table": results, "trials": trials, "steps": steps,
+            "settled": {str(slew): delay / NS for slew, delay in settled.items()}}
+
+
+def pulse_width(bench: Bench, build: Path, stored: int, held: dict) -> dict:
+    """Shortest high pulse on GATE that writes D over the held bit.
+
+    The write must give a GATE to Q delay at most pushout above the one
+    of a long pulse.
+    """
+    constraint = bench.settings["constraint"]
+    slews = bench.settings["index"]["constraint_slew"]
+    simulator = bench.settings["simulator"]
+    lead = simulator["lead"] * NS + ramp(max(slews))
+    hold_window = simulator["hold_window"] * NS
+    data = 1 - stored
+    waves = [Wave("data", data), Wave("clock", 0, ("peak", 0))]
+    target = "rise=1" if data else "fall=1"
+
+    results, trials, settled = [], [], {}
+    with Session(folder(build, bench.cell, bench.corner, f"pulse_{stored}"), bench.deck(f"pulse over {stored}", waves, held)) as session:
+
+        def run(slew: float, width: float) -> dict:
+            opening = lead
+            closing = lead + width * NS
+            stop = closing + ramp(slew) + hold_window
+            parameters = pulse(opening, closing, slew, bench.vdd)
+            measures = [f"meas tran qend find v(q) at={stop - 1e-12:.6g}", bench.delay("delay", "clock", "rise=1", target)]
+            return session.step(parameters, bench.analysis(hold_window, stop), measures, ("delay",))
+
+        def passes(slew: float, width: float) -> bool:
+            if width <= 0:
+                return False
+            values = run(slew, width)
+            return (logic(values["qend"], bench.vdd) == data and values["delay"] is not None
+                    and values["delay"] <= (1 + constraint["pushout"]) * settled[slew])
+
+        previous = None
+        for slew in slews:
+            values = run(slew, 1.0 + 2 * ramp(slew) / NS)
+            if values["delay"] is None or logic(values["qend"], bench.vdd) != data:
+                raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored}: no settled write at slew {slew}")
+            settled[slew] = values["delay"]
+            if previous is None:
+                guess, width = constraint["pulse_guess"], constraint["width"]
+            else:
+                guess = previous[0] + (settled[slew] - settled[previous[1]]) / NS
+                width = constraint["width"] + constraint["width_per_slew"] * abs(slew - previous[1])
+            search = Search(lambda margin: passes(slew, margin), constraint["steps"], constraint["resolution"])
+            try:
+                results.append(search.run(guess, width))
+            except SearchError as error:
+                raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored} at slew {slew}: {error}") from None
+            trials.append(search.trials)
+            previous = (results[-1], slew)
+        steps = session.steps
+    return {"stored": stored, "table": results, "trials": trials, "steps": steps,
+            "settled": {str(slew): delay / NS for slew, delay in settled.items()}}
+
+
+def pulse(opening: float, closing: float, slew_ns: float, vdd: float) -> dict:
+    """Clock pulse with its 50 % points at opening and closing.
+
+    A pulse narrower than the ramp is a triangle that peaks below VDD,
+    with both sides at the slope of the slew.
+    """
+    length = ramp(slew_ns)
+    width = closing - opening
+    if width <= 0:
+        raise CharError(f"pulse of width {width!r}")
+    if width >= length:
+        return {"clock_t0": opening - length / 2, "clock_r0": length, "peak": vdd,
+                "clock_t1": closing - length / 2, "clock_r1": length}
+    side = (length + width) / 2
+    return {"clock_t0": opening - length / 2, "clock_r0": side, "peak": vdd * (0.5 + width / (2 * length)),
+            "clock_t1": opening - length / 2 + side + 1e-15, "clock_r1": side}
+
+
+# ------------------------------------------------------------------------
+# Pins: capacitance and hidden energy
+# ------------------------------------------------------------------------
+
+def passive(bench: Bench, build: Path, pin: str, level: int, held: dict | None) -> dict:
+    """Charge and energy of a pin edge pair that leaves Q unchanged.
+
+    D toggles while the latch holds level. GATE closes and opens again
+    with D equal to Q at level.
+    """
+    slews = bench.settings["index"]["slew"]
+    lead = bench.settings["simulator"]["lead"] * NS
+    if pin == "data":
+        waves = [Wave("data", level, (1 - level, level)), Wave("clock", 0)]
+        state = held
+    else:
+        waves = [Wave("data", level), Wave("clock", 1, (0, 1))]
+        state = None
+    rows = []
+    with Session(folder(build, bench.cell, bench.corner, f"passive_{pin}_{level}"),
+                 bench.deck(f"{pin} edges at {level}", waves, state)) as session:
+        for slew in slews:
+            window = bench.window(slew, 0.0)
+            first = lead + ramp(slew) / 2
+            second = first + window
+            stop = second + window
+            starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
+            parameters = edge(pin, 0, first, slew) | edge(pin, 1, second, slew)
+            measures = [
+                f"meas tran quiet find i(vvdd) at={0.5 * starts[0]:.6g}",
+                f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
+                f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
+                f"meas tran pin_first integ i(v{pin}) from={starts[0]:.6g} to={starts[1]:.6g}",
+                f"meas tran pin_second integ i(v{pin}) from={starts[1]:.6g} to={stop:.6g}",
+                f"meas tran qlow min v(q) from={starts[0]:.6g} to={stop:.6g}",
+                f"meas tran qhigh max v(q) from={starts[0]:.6g} to={stop:.6g}",
+            ]
+            values = session.step(parameters, bench.analysis(window, stop), measures)
+            if max(abs(values["qhigh"] - level * bench.vdd), abs(values["qlow"] - level * bench.vdd)) > 0.5 * bench.vdd:
+                raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level}: Q moved")
+            first_energy = energy(bench, values["supply_first"], values["quiet"], starts[1] - starts[0])
+            second_energy = energy(bench, values["supply_second"], values["quiet"], stop - starts[1])
+            first_charge = values["pin_first"] / bench.vdd / PF
+            second_charge = values["pin_second"] / bench.vdd / PF
+            # The first edge of D at level 0 rises; GATE starts high, so its first edge falls
+            rising_first = (pin == "data" and level == 0)
+            rows.append({
+                "slew": slew,
+                "rise_power": first_energy if rising_first else second_energy,
+                "fall_power": second_energy if rising_first else first_energy,
+                "rise_capacitance": -(first_charge if rising_first else second_charge),
+                "fall_capacitance": second_charge if rising_first else first_charge,
+            })
+        steps = session.steps
+    return {"pin": pin, "level": level, "rows": rows, "steps": steps}
+
+
+# ------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------
+
+def held_copy(netlist: Path, cell: str, node: str) -> str:
+    """The cell's subcircuit with node brought out as one more port."""
+    lines = netlist.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            lines[number] = line.replace(words[1], f"{cell}_held", 1)
+            end = number
+            while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+                end += 1
+            lines[end] += f" {node}"
+            return "\n".join(lines) + "\n"
+    raise CharError(f"{netlist}: no .SUBCKT {cell}")
+
+
+def leakage(bench: Bench, build: Path, held: dict) -> dict:
+    """Power from every source at the DC point of each state.
+
+    Open states have one DC point. A held state is pinned by a source on
+    DH at its rail, with .nodeset on the other nodes at the levels that a
+    write leaves, because .nodeset alone let some held states fall to the
+    other bit. The pinning source's own power is counted with the rest.
+    """
+    states = [(1, 0, 0), (1, 1, 1)] + [(0, data, stored) for data in (0, 1) for stored in (0, 1)]
+    run_folder = prepare_folder(folder(build, bench.cell, bench.corner, "leakage"))
+    (run_folder / "held.spice").write_text(held_copy(bench.netlist, bench.cell, "dh"))
+    lines = [f"* {bench.cell} leakage at {bench.corner.name}, {bench.vdd:g} V, {bench.corner.temp:g} C",
+             f".lib {models_path()} {bench.corner.section}",
+             f".include {bench.netlist.resolve()}",
+             f".include {(run_folder / 'held.spice').resolve()}",
+             f".temp {bench.corner.temp:g}",
+             ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"]
+    names, pins = [], {}
+    for number, (gate, data, stored) in enumerate(states):
+        instance = instance_line(bench.netlist, bench.cell, bench.nets())
+        pins[number] = 0.0
+        if gate == 0:
+            pins[number] = (1 - stored) * bench.vdd
+            instance = instance.rsplit(" ", 1)[0] + f" dh {bench.cell}_held"
+        lines += [f".subckt state{number}", instance,
+                  f"vvdd vdd 0 {bench.vdd:g}", "vvss vss 0 0",
+                  f"vdata data 0 {data * bench.vdd:g}", f"vclock clock 0 {gate * bench.vdd:g}"]
+        if gate == 0:
+            lines.append(f"vpin dh 0 {pins[number]:g}")
+        lines += [".ends", f"x{number} state{number}"]
+        if gate == 0:
+            nodes = {node: value for node, value in held[(data, stored)].items() if node != "dh"}
+            lines.append(".nodeset " + " ".join(f"v(x{number}.xdut.{node})={value:.6g}" for node, value in nodes.items())
+                         + f" v(x{number}.q)={stored * bench.vdd:g}")
+        names += [f"power{number}", f"q{number}"]
+    lines += [".control", "op"]
+    for number, (gate, data, stored) in enumerate(states):
+        pinned = f" - {pins[number]:g} * i(v.x{number}.vpin)" if gate == 0 else ""
+        lines += [f"let power{number} = -{bench.vdd:g} * i(v.x{number}.vvdd) - {data * bench.vdd:g} * i(v.x{number}.vdata)"
+                  f" - {gate * bench.vdd:g} * i(v.x{number}.vclock){pinned}",
+                  f"print power{number}", f"let q{number} = v(x{number}.q)", f"print q{number}"]
+    lines += ["quit", ".endc", ".end"]
+    deck = write_deck(run_folder, "\n".join(lines) + "\n")
+    measured = parse_measurements(ngspice(run_folder, deck), names)
+    rows = []
+    for number, (gate, data, stored) in enumerate(states):
+        if logic(measured[f"q{number}"], bench.vdd) != stored:
+            raise CharError(f"{bench.cell} {bench.corner.name} leakage state {number}: Q is not {stored}")
+        power = measured[f"power{number}"] / 1e-12
+        if not power > 0:
+            raise CharError(f"{bench.cell} {bench.corner.name} leakage state {number}: {power!r} pW")
+        rows.append({"gate": gate, "data": data, "q": stored, "power": power})
+    return {"states": rows, "steps": 1}
+
+
+# ------------------------------------------------------------------------
+# Plan and budget
+# ------------------------------------------------------------------------
+
+def planned_steps(settings: dict) -> dict:
+    """Most simulator steps that one latch at one corner can take."""
+    index = settings["index"]
+    constraint_points = len(index["constraint_slew"]) ** 2
+    trials = settings["constraint"]["steps"] + 2
+    steps = constraint_points * trials
+    return {
+        "settle": 4,
+        "data_to_q": len(index["slew"]) * len(index["load"]) + 1,
+        "gate_to_q": len(index["slew"]) * len(index["load"]) + 1,
+        "setup": 2 * (steps + len(index["constraint_slew"])),
+        "hold": 2 * steps,
+        "pulse": 2 * len(index["constraint_slew"]) * (trials + 1),
+        "passive": 4 * len(index["slew"]),
+        "leakage": 1,
+    }
+
+
+def check_budget(settings: dict) -> int:
+    total = sum(planned_steps(settings).values())
+    limit = settings["budget"]["steps_per_cell_corner"]
+    if total > limit:
+        raise CharError(f"planned {total} steps for one cell at one corner, over the budget of {limit}")
+    return total
+
+
+# ------------------------------------------------------------------------
+# Driver
+# ------------------------------------------------------------------------
+
+def characterise(cells: list, corner_names: list, netlists: Path, build: Path, jobs: int, echo=print) -> dict:
+    settings = load_settings()
+    check_budget(settings)
+    corners = load_corners()
+    unknown = [name for name in corner_names if name not in corners]
+    if unknown:
+        raise CharError(f"unknown corner {', '.join(unknown)}")
+    benches = []
+    for cell in cells:
+        table = load_cell(cell)
+        netlist = netlists / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharError(f"extracted netlist {netlist} not found")
+        pins = {"data": "D", "enable": "GATE", "output": "Q"}
+        missing = [pin for pin in pins.values() if pin not in table["pins"]]
+        if missing:
+            raise CharError(f"{cell}: cell table lacks pin {', '.join(missing)}")
+        for name in corner_names:
+            benches.append(Bench(cell, corners[name], netlist, pins, settings))
+
+    # Held states first, since every held session starts from them
+    settles = [(bench, data, stored) for bench in benches for data in (0, 1) for stored in (0, 1)]
+    settled = run_pool(lambda item: settle(item[0], build, item[1], item[2]), settles, jobs)
+    held = {}
+    for (bench, data, stored), nodes in zip(settles, settled):
+        held[(bench.cell, bench.corner.name, data, stored)] = nodes
+
+    # Sessions
+    work = []
+    for bench in benches:
+        def state(data, stored, bench=bench):
+            return held[(bench.cell, bench.corner.name, data, stored)]
+        work += [
+            (bench, "gate_to_q", lambda b=bench, s=state: delay_table(b, build, "clock", s(1, 0))),
+            (bench, "data_to_q", lambda b=bench: delay_table(b, build, "data", None)),
+            (bench, "setup_rise", lambda b=bench: constraint_table(b, build, "setup", "rise")),
+            (bench, "setup_fall", lambda b=bench: constraint_table(b, build, "setup", "fall")),
+            (bench, "hold_rise", lambda b=bench: constraint_table(b, build, "hold", "rise")),
+            (bench, "hold_fall", lambda b=bench: constraint_table(b, build, "hold", "fall")),
+            (bench, "pulse_0", lambda b=bench, s=state: pulse_width(b, build, 0, s(1, 0))),
+            (bench, "pulse_1", lambda b=bench, s=state: pulse_width(b, build, 1, s(0, 1))),
+            (bench, "passive_data_0", lambda b=bench, s=state: passive(b, build, "data", 0, s(0, 0))),
+            (bench, "passive_data_1", lambda b=bench, s=state: passive(b, build, "data", 1, s(1, 1))),
+            (bench, "passive_clock_0", lambda b=bench: passive(b, build, "clock", 0, None)),
+            (bench, "passive_clock_1", lambda b=bench: passive(b, build, "clock", 1, None)),
+            (bench, "leakage", lambda b=bench: leakage(b, build, {(d, s): held[(b.cell, b.corner.name, d, s)]
+                                                                  for d in (0, 1) for s in (0, 1)})),
+        ]
+
+    def perform(item):
+        bench, name, job = item
+        started = time.monotonic()
+        result = job()
+        echo(f"char {bench.cell} {bench.corner.name} {name}: {result['steps']} steps, {time.monotonic() - started:.1f} s")
+        return result
+
+    results = run_pool(perform, work, jobs)
+    figures = {}
+    for (bench, name, _), result in zip(work, results):
+        figures.setdefault((bench.cell, bench.corner.name), {})[name] = result
+    reports = {}
+    for bench in benches:
+        parts = figures[(bench.cell, bench.corner.name)]
+        parts["settle"] = {"steps": 4}
+        steps = sum(part["steps"] for part in parts.values())
+        planned = sum(planned_steps(settings).values())
+        if steps > planned:
+            raise CharError(f"{bench.cell} {bench.corner.name}: {steps} steps run against {planned} planned")
+        reports[(bench.cell, bench.corner.name)] = assemble(bench, parts, steps)
+    return reports
+
+
+def assemble(bench: Bench, parts: dict, steps: int) -> dict:
+    """Liberty-ready figures of one cell at one corner."""
+    settings = bench.settings
+    index = settings["index"]
+    slews = index["constraint_slew"]
+
+    def constraint(kind):
+        return {"rise_constraint": parts[f"{kind}_rise"]["table"], "fall_constraint": parts[f"{kind}_fall"]["table"]}
+
+    data_caps = {"rise": [], "fall": []}
+    clock_caps = {"rise": [], "fall": []}
+    for level in (0, 1):
+        for row in parts[f"passive_data_{level}"]["rows"]:
+            data_caps["rise"].append(row["rise_capacitance"])
+            data_caps["fall"].append(row["fall_capacitance"])
+        for row in parts[f"passive_clock_{level}"]["rows"]:
+            clock_caps["rise"].append(row["rise_capacitance"])
+            clock_caps["fall"].append(row["fall_capacitance"])
+    data_caps["rise"] += parts["data_to_q"]["pin"]["rise"]
+    data_caps["fall"] += parts["data_to_q"]["pin"]["fall"]
+
+    def capacitance(caps):
+        return {
+            "rise_capacitance": mean(caps["rise"]), "fall_capacitance": mean(caps["fall"]),
+            "rise_capacitance_range": [smallest(caps["rise"]), largest(caps["rise"])],
+            "fall_capacitance_range": [smallest(caps["fall"]), largest(caps["fall"])],
+            "capacitance": mean(caps["rise"] + caps["fall"]),
+        }
+
+    def hidden(pin):
+        rows = [parts[f"passive_{pin}_{level}"]["rows"] for level in (0, 1)]
+        return {"rise_power": [mean([rows[0][k]["rise_power"], rows[1][k]["rise_power"]]) for k in range(len(index["slew"]))],
+                "fall_power": [mean([rows[0][k]["fall_power"], rows[1][k]["fall_power"]]) for k in range(len(index["slew"]))]}
+
+    pulse = [largest([parts["pulse_0"]["table"][k], parts["pulse_1"]["table"][k]]) for k in range(len(slews))]
+    leakage_rows = parts["leakage"]["states"]
+    return {
+        "cell": bench.cell,
+        "corner": {"name": bench.corner.name, "process": bench.corner.section.removeprefix("mos_"),
+                   "vdd": bench.vdd, "temp": bench.corner.temp},
+        "netlist": str(bench.netlist.relative_to(ROOT) if bench.netlist.is_relative_to(ROOT) else bench.netlist),
+        "steps": steps,
+        "index": index,
+        "leakage": leakage_rows,
+        "cell_leakage_power": mean([row["power"] for row in leakage_rows]),
+        "pins": {"D": capacitance(data_caps), "GATE": capacitance(clock_caps)},
+        "arcs": {"D": parts["data_to_q"]["tables"], "GATE": parts["gate_to_q"]["tables"]},
+        "midpoint": {"D": parts["data_to_q"]["midpoint"], "GATE": parts["gate_to_q"]["midpoint"]},
+        "setup": constraint("setup"),
+        "hold": constraint("hold"),
+        "pulse": pulse,
+        "hidden_power": {"D": hidden("data"), "GATE": hidden("clock")},
+        "trials": {name: parts[name]["trials"] for name in parts if "trials" in parts[name]},
+        "settled": {name: parts[name]["settled"] for name in parts if "settled" in parts[name]},
+    }
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Characterise cells on their extracted netlists.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", help="corner name (repeatable), default tt and ss")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--jobs", type=int, default=pool_size())
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        reports = characterise(args.cells, args.corner or ["tt", "ss"], args.netlists, args.build, args.jobs)
+    except (CharError, SimError, SearchError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+    for (cell, corner), report in reports.items():
+        path = args.build / f"{cell}.{corner}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(report, indent=1) + "\n")
+        midpoint = ", ".join(f"{pin} {key} {figure['error_pct']:+.2f} %"
+                             for pin, checks in report["midpoint"].items() for key, figure in checks.items())
+        print(f"char {cell} {corner}: {report['steps']} steps; mid-point table against ngspice: {midpoint}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"characterisation: {time.monotonic() - started:.1f} s wall, "
+          f"{children.ru_utime + children.ru_stime:.1f} s CPU in ngspice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
