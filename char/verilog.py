@@ -1,0 +1,546 @@
+# ------------------------------------------------------------------------
+# verilog.py  Verilog model of a cell with timing from Liberty
+# ------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+WRITER = "char/verilog.py"
+
+# Each delay and limit is read at the grid point nearest these.
+SLEW = 0.1
+LOAD = 0.02
+
+TIME_UNIT = "1ns"
+LOAD_UNIT = ("1", "pf")
+
+SLEW_VARIABLES = {"input_net_transition", "constrained_pin_transition", "related_pin_transition"}
+LOAD_VARIABLES = {"total_output_net_capacitance"}
+
+SUPPLY_USES = {"power", "ground"}
+DIRECTIONS  = ("input", "output", "inout")
+
+
+class WriterError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Liberty reader
+# ------------------------------------------------------------------------
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    simple: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, name):
+        found = [group for group in self.children(kind) if group.args == [name]]
+        return found[0] if found else None
+
+
+NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*")
+WORD   = re.compile(r"[^\s,(){}\";]+")
+BLANKS = re.compile(r"(?:\s+|\\\r?\n|/\*.*?\*/)+", re.S)
+
+
+class LibertyParser:
+
+    def __init__(self, text, path):
+        self.text = text
+        self.path = path
+        self.at = 0
+        self.counted = (0, 1)
+
+    # Lines are counted on from the last position asked for, since a
+    # recount from the start made a whole kit library take 14 s.
+    def line_of(self, at):
+        position, line = self.counted
+        if at < position:
+            position, line = 0, 1
+        line += self.text.count("\n", position, at)
+        self.counted = (at, line)
+        return line
+
+    def fail(self, message, at=None):
+        at = self.at if at is None else at
+        line = self.line_of(at)
+        if not self.text[at:].strip():
+            message = f"the file ends early, {message}"
+        raise WriterError(f"{self.path}:{line}: {message}")
+
+    def skip(self):
+        blanks = BLANKS.match(self.text, self.at)
+        if blanks:
+            self.at = blanks.end()
+        if self.text.startswith("/*", self.at):
+            self.fail("comment is never closed")
+
+    def peek(self):
+        self.skip()
+        return self.text[self.at:self.at + 1]
+
+    def expect(self, mark, what):
+        if self.peek() != mark:
+            found = self.text[self.at:self.at + 20].split("\n")[0] or "the end of the file"
+            self.fail(f"expected {mark!r} {what}, found {found!r}")
+        self.at += 1
+
+    def name(self):
+        self.skip()
+        match = NAME.match(self.text, self.at)
+        if not match:
+            found = self.text[self.at:self.at + 20].split("\n")[0] or "the end of the file"
+            self.fail(f"expected a statement, found {found!r}")
+        self.at = match.end()
+        return match.group()
+
+    def quoted(self):
+        end = self.text.find('"', self.at + 1)
+        if end < 0:
+            self.fail("string is never closed")
+        value = self.text[self.at + 1:end].replace("\\\r\n", "").replace("\\\n", "")
+        self.at = end + 1
+        return value
+
+    def word(self, what):
+        self.skip()
+        if self.text.startswith('"', self.at):
+            return self.quoted()
+        match = WORD.match(self.text, self.at)
+        if not match:
+            self.fail(f"expected {what}")
+        self.at = match.end()
+        return match.group()
+
+    def arguments(self):
+        self.expect("(", "to open the arguments")
+        args = []
+        if self.peek() == ")":
+            self.at += 1
+            return args
+        while True:
+            args.append(self.word("an argument"))
+            mark = self.peek()
+            self.at += 1
+            if mark == ")":
+                return args
+            if mark != ",":
+                self.fail("expected ',' or ')' between arguments", self.at - 1)
+
+    def simple_value(self):
+        self.skip()
+        if self.text.startswith('"', self.at):
+            value = self.quoted()
+        else:
+            end = self.text.find(";", self.at)
+            newline = self.text.find("\n", self.at)
+            if end < 0 or 0 <= newline < end:
+                self.fail("attribute has no ';' on its line")
+            value = self.text[self.at:end].strip()
+            self.at = end
+        self.expect(";", "after the attribute")
+        return value
+
+    def statement(self, parent):
+        self.skip()
+        line = self.line_of(self.at)
+        name = self.name()
+        if self.peek() == ":":
+            self.at += 1
+            parent.simple[name] = self.simple_value()
+            return
+        if self.peek() != "(":
+            self.fail(f"expected ':' or '(' after {name}")
+        args = self.arguments()
+        if self.peek() == "{":
+            self.at += 1
+            group = Group(name, args, line)
+            self.body(group)
+            parent.groups.append(group)
+            return
+        self.expect(";", f"after {name} (...)")
+        parent.complex.setdefault(name, []).append(args)
+
+    def body(self, group):
+        while True:
+            mark = self.peek()
+            if mark == "}":
+                self.at += 1
+                return
+            if not mark:
+                self.fail(f"no '}}' closes {group.kind} ({', '.join(group.args)}) of line {group.line}")
+            self.statement(group)
+
+    def library(self):
+        root = Group("", [], 0)
+        self.statement(root)
+        if self.peek():
+            self.fail("text after the library group")
+        if len(root.groups) != 1 or root.groups[0].kind != "library":
+            self.fail("the file holds no library group", 0)
+        return root.groups[0]
+
+
+def read_liberty(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise WriterError(f"Liberty file {path} does not exist") from None
+    except UnicodeDecodeError as error:
+        raise WriterError(f"Liberty file {path} is not text ({error})") from None
+    return LibertyParser(text, path).library()
+
+
+# ------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------
+def numbers(text, where):
+    try:
+        return [float(item) for item in text.replace(",", " ").split()]
+    except ValueError:
+        raise WriterError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+def axis_target(variable, where):
+    if variable in SLEW_VARIABLES:
+        return SLEW
+    if variable in LOAD_VARIABLES:
+        return LOAD
+    raise WriterError(f"{where}: table variable {variable!r} is not one the writer knows")
+
+
+def nearest(points, target):
+    """Index of the grid point nearest target; a tie goes to the lower index."""
+    return min(range(len(points)), key=lambda index: (abs(points[index] - target), index))
+
+
+def table_value(library, table, where):
+    """The table's value at the grid point nearest SLEW and LOAD."""
+    values = [numbers(row, where) for row in table.complex.get("values", [[]])[0]]
+    if not values or not values[0]:
+        raise WriterError(f"{where}: table has no values")
+    if table.args == ["scalar"]:
+        if len(values) != 1 or len(values[0]) != 1:
+            raise WriterError(f"{where}: a scalar table holds more than one value")
+        return values[0][0]
+
+    template = library.child("lu_table_template", table.args[0]) if table.args else None
+    if template is None:
+        raise WriterError(f"{where}: template {', '.join(table.args) or '(none)'} is not in the library")
+    if "index_3" in table.complex or "variable_3" in template.simple:
+        raise WriterError(f"{where}: three-axis tables are not ones the writer knows")
+
+    # Axes, each with the value it is read at
+    axes = []
+    for number in ("1", "2"):
+        variable = template.simple.get(f"variable_{number}")
+        if variable is None:
+            break
+        index = table.complex.get(f"index_{number}") or template.complex.get(f"index_{number}")
+        if not index:
+            raise WriterError(f"{where}: no index_{number} in the table or its template")
+        axes.append((numbers(index[0][0], where), axis_target(variable, where)))
+
+    rows = len(axes[0][0]) if len(axes) == 2 else 1
+    columns = len(axes[-1][0]) if axes else 0
+    if len(values) != rows or any(len(row) != columns for row in values):
+        raise WriterError(f"{where}: values are not {rows} by {columns} as the index says")
+
+    if len(axes) == 1:
+        return values[0][nearest(*axes[0])]
+    return values[nearest(*axes[0])][nearest(*axes[1])]
+
+
+# ------------------------------------------------------------------------
+# Cell in Liberty
+# ------------------------------------------------------------------------
+@dataclass
+class Latch:
+    data: str
+    enable: str
+    output: str
+
+
+def check_units(library, path):
+    if library.simple.get("time_unit") != TIME_UNIT:
+        raise WriterError(f"{path}: time_unit is {library.simple.get('time_unit')!r}, the writer takes {TIME_UNIT!r}")
+    load = [tuple(item.strip().lower() for item in args) for args in library.complex.get("capacitive_load_unit", [])]
+    if load != [LOAD_UNIT]:
+        raise WriterError(f"{path}: capacitive_load_unit is not ({', '.join(LOAD_UNIT)})")
+
+
+def find_cell(library, cell, path):
+    found = library.child("cell", cell)
+    if found is None:
+        raise WriterError(f"{path}: cell {cell} is not in the library")
+    return found
+
+
+def read_latch(cell, name, path):
+    """The cell's latch, when it is one the writer knows: a plain enable, no clear or preset."""
+    if cell.children("ff") or cell.children("ff_bank") or cell.children("latch_bank"):
+        raise WriterError(f"{path}: {name} is not a latch; only latches are known to the writer")
+    latches = cell.children("latch")
+    if len(latches) != 1:
+        raise WriterError(f"{path}: {name} has no latch group")
+    latch = latches[0]
+
+    state = latch.args[0] if latch.args else ""
+    extra = sorted(set(latch.simple) - {"data_in", "enable"})
+    if extra:
+        raise WriterError(f"{path}: the latch of {name} has {', '.join(extra)}, which the writer does not know")
+    data = latch.simple.get("data_in", "")
+    enable = latch.simple.get("enable", "")
+    if not NAME.fullmatch(data) or not NAME.fullmatch(enable):
+        raise WriterError(f"{path}: the latch of {name} needs a plain pin as data_in and as enable, "
+                          f"found {data!r} and {enable!r}")
+
+    outputs = [pin for pin in cell.children("pin") if pin.simple.get("direction") == "output"]
+    if len(outputs) != 1 or outputs[0].simple.get("function") != state:
+        raise WriterError(f"{path}: {name} needs one output whose function is {state!r}")
+    return Latch(data, enable, outputs[0].args[0])
+
+
+# The low pulse of the enable is optional in Liberty.
+OPTIONAL = {"min_pulse_width": ("fall_constraint",)}
+
+
+def known_arcs(latch):
+    """{(pin, related pin, timing_type, timing_sense): tables the model needs}"""
+    return {
+        (latch.output, latch.data, "combinational", "positive_unate"): ("cell_rise", "cell_fall"),
+        (latch.output, latch.enable, "rising_edge", "non_unate"):      ("cell_rise", "cell_fall"),
+        (latch.data, latch.enable, "setup_falling", None):             ("rise_constraint", "fall_constraint"),
+        (latch.data, latch.enable, "hold_falling", None):              ("rise_constraint", "fall_constraint"),
+        (latch.enable, latch.enable, "min_pulse_width", None):         ("rise_constraint",),
+    }
+
+
+def read_arcs(library, cell, latch, name, path):
+    """{(pin, related pin, timing_type, table name): value} of every known arc."""
+    known = known_arcs(latch)
+    found = {}
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            where = f"{path}:{timing.line}"
+            kind = timing.simple.get("timing_type", "combinational")
+            related = timing.simple.get("related_pin", "")
+            arc = (pin.args[0], related, kind, timing.simple.get("timing_sense"))
+            if arc not in known or "when" in timing.simple:
+                raise WriterError(f"{where}: {name} has an arc the writer does not know: {kind} from "
+                                  f"{related or '(no pin)'} to {pin.args[0]}, sense "
+                                  f"{arc[3] or '(none)'}{', conditional' if 'when' in timing.simple else ''}")
+            if any(key[:3] == arc[:3] for key in found):
+                raise WriterError(f"{where}: {name} has the {kind} arc from {related} to {pin.args[0]} twice")
+
+            for table in known[arc] + OPTIONAL.get(kind, ()):
+                groups = timing.children(table)
+                if not groups:
+                    if table in known[arc]:
+                        raise WriterError(f"{where}: the {kind} arc from {related} to {pin.args[0]} "
+                                          f"of {name} has no {table} table")
+                    continue
+                found[arc[:3] + (table,)] = table_value(library, groups[0], f"{path}:{groups[0].line}")
+
+    for arc in known:
+        if not any(key[:3] == arc[:3] for key in found):
+            raise WriterError(f"{path}: {name} has no {arc[2]} arc from {arc[1]} to {arc[0]}")
+    return found
+
+
+def read_cell(path, name):
+    """(latch, {arc table: value}, [(pin, direction)]) of one cell in one library."""
+    library = read_liberty(path)
+    check_units(library, path)
+    cell = find_cell(library, name, path)
+    for pin in cell.children("pin"):
+        if len(pin.args) != 1:
+            raise WriterError(f"{path}:{pin.line}: {name} has a pin group with {len(pin.args)} names, not one")
+    pins = sorted((pin.args[0], pin.simple.get("direction", "")) for pin in cell.children("pin"))
+    latch = read_latch(cell, name, path)
+    return latch, read_arcs(library, cell, latch, name, path), pins
+
+
+# ------------------------------------------------------------------------
+# Cell table
+# ------------------------------------------------------------------------
+def read_table(path, cell):
+    """(description, [(pin, direction)] of the signal pins in table order)."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise WriterError(f"cell table {path} does not exist") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise WriterError(f"cell table {path} is not valid TOML ({error})") from None
+
+    entry = table.get(cell)
+    if not isinstance(entry, dict):
+        raise WriterError(f"cell table {path} has no entry [{cell}]")
+    description = entry.get("function")
+    pins = entry.get("pins")
+    directions = entry.get("direction", {})
+    uses = entry.get("use", {})
+    if not isinstance(description, str) or not description:
+        raise WriterError(f"[{cell}] in {path} has no function to describe it")
+    if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
+        raise WriterError(f"[{cell}] in {path} has no list of pins")
+    if not isinstance(directions, dict) or not isinstance(uses, dict):
+        raise WriterError(f"[{cell}] in {path} needs direction and use as tables keyed by pin")
+
+    signals = []
+    for pin in pins:
+        if uses.get(pin) in SUPPLY_USES:
+            continue
+        if directions.get(pin) not in DIRECTIONS:
+            raise WriterError(f"pin {pin} of [{cell}] in {path} has direction {directions.get(pin)!r}, "
+                              f"expected one of {', '.join(DIRECTIONS)}")
+        signals.append((pin, directions[pin]))
+    return description, signals
+
+
+# ------------------------------------------------------------------------
+# Verilog text
+# ------------------------------------------------------------------------
+def triple(values):
+    """least:first:greatest of one value over the libraries."""
+    return ":".join(repr(value) for value in (min(values), values[0], max(values)))
+
+
+def model_text(cell, description, signals, latch, arcs, libs):
+    def limit(pin, related, kind, table):
+        return triple([found[(pin, related, kind, table)] for found in arcs])
+
+    out, data, enable = latch.output, latch.data, latch.enable
+
+    # Ports
+    declarations = [f"\t{direction} {', '.join(pin for pin, way in signals if way == direction)};"
+                    for direction in DIRECTIONS if any(way == direction for _, way in signals)]
+
+    # Paths and checks
+    delay = {related: f"({limit(out, related, kind, 'cell_rise')}, {limit(out, related, kind, 'cell_fall')})"
+             for related, kind in ((data, "combinational"), (enable, "rising_edge"))}
+    checks = []
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        setup = limit(data, enable, "setup_falling", table)
+        hold = limit(data, enable, "hold_falling", table)
+        checks.append(f"\t\t$setuphold (negedge {enable}, {edge} {data}, {setup}, {hold}, notifier);")
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        if (enable, enable, "min_pulse_width", table) in arcs[0]:
+            checks.append(f"\t\t$width ({edge} {enable}, {limit(enable, enable, 'min_pulse_width', table)}, 0, notifier);")
+
+    # The kit's models use 10 ps; 1 ps keeps the third decimal of a
+    # delay in ns.
+    sources = " and ".join(str(lib) for lib in libs)
+    lines = [
+        f"// Generated by {WRITER} from {sources}.",
+        "// Do not edit; write it again from the Liberty instead.",
+        "// " + "-" * 72,
+        f"// {cell}.v  {description}",
+        "// " + "-" * 72,
+        "",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        "",
+        f"module {cell} ({', '.join(pin for pin, _ in signals)});",
+        "",
+        *declarations,
+        "",
+        "\t// Function",
+        "\treg int_state_L;",
+        "\treg notifier;",
+        "",
+        f"\t// An unknown {enable} keeps the stored bit only where {data} agrees with it,",
+        "\t// as the kit's latch primitive does.",
+        f"\talways @({data} or {enable})",
+        f"\t\tcase ({enable})",
+        f"\t\t\t1'b1:    int_state_L = {data};",
+        "\t\t\t1'b0:    ;",
+        f"\t\t\tdefault: if (int_state_L !== {data}) int_state_L = 1'bx;",
+        "\t\tendcase",
+        "",
+        "\t// A timing violation leaves the stored bit unknown.",
+        "\talways @(notifier)",
+        "\t\tint_state_L = 1'bx;",
+        "",
+        f"\tbuf ({out}, int_state_L);",
+        "",
+        "\t// Timing",
+        f"\t// (least:first:greatest) over the Liberty files, at the grid point nearest {SLEW} ns slew and {LOAD} pF",
+        "\tspecify",
+        f"\t\t({data} => {out}) = {delay[data]};",
+        f"\t\t(posedge {enable} => ({out} : {data})) = {delay[enable]};",
+        *checks,
+        "\tendspecify",
+        "",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def cell_model(libs, cell, table_path):
+    description, signals = read_table(table_path, cell)
+    read = [read_cell(path, cell) for path in libs]
+
+    latch, _, pins = read[0]
+    for path, (other, _, other_pins) in zip(libs[1:], read[1:]):
+        if other != latch or other_pins != pins:
+            raise WriterError(f"{path}: {cell} differs in pins or latch from {libs[0]}")
+    if sorted(signals) != pins:
+        raise WriterError(f"{libs[0]}: the pins of {cell} ({', '.join(' '.join(pin) for pin in pins)}) "
+                          f"are not the signal pins of {table_path} ({', '.join(' '.join(pin) for pin in signals)})")
+
+    arcs = [found for _, found, _ in read]
+    for path, found in zip(libs[1:], arcs[1:]):
+        if set(found) != set(arcs[0]):
+            raise WriterError(f"{path}: the tables of {cell} are not those of {libs[0]}")
+    return model_text(cell, description, signals, latch, arcs, libs)
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+def write_atomic(path, text):
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise WriterError(f"cannot write {path} ({error.strerror})") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the Verilog model of a cell with its timing from Liberty.")
+    parser.add_argument("--lib", action="append", required=True,
+                        help="Liberty file; give the typical one first, and any other corners after it")
+    parser.add_argument("--cell", required=True, help="name of the cell")
+    parser.add_argument("--table", required=True, help="cell table (TOML) with pins, directions and uses")
+    parser.add_argument("--out", required=True, help="Verilog file to write")
+    args = parser.parse_args(argv)
+
+    try:
+        write_atomic(args.out, cell_model(args.lib, args.cell, args.table))
+    except WriterError as error:
+        print(f"verilog.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
