@@ -14,10 +14,12 @@ SIGNOFF       ?= signoff
 
 VENV          := .venv
 VENV_HDL21    := .venv-hdl21
-VENV_PACKAGES := pytest==9.2.0 klayout==0.30.12
+VENV_PACKAGES := pytest==9.2.0 klayout==0.30.12 docutils==0.23.2
 HDL21_PACKAGE := ihp-hdl21==7.0.0
 
 CELLS         := sehlat_1
+CORNERS       := tt ss
+LIBRARIES     := sehcells_typ_1p20V_25C sehcells_slow_1p08V_125C
 TABLE         := cells/common/cells.toml
 CONFIG        := signoff/sehcells.toml
 PENDING       := signoff/pending
@@ -26,16 +28,24 @@ SIGNOFF_LOG   := build/signoff.log
 SCHEMATICS    := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS       := $(CELLS:%=build/gds/%.gds)
 LEFS          := $(CELLS:%=build/lef/%.lef) build/lef/sehsite.lef
+EXTRACTED     := $(CELLS:%=build/extracted/%.spice)
+RESULTS       := build/char/results.stamp
+LIBERTY       := $(LIBRARIES:%=build/lib/%.lib)
+VERILOG       := $(CELLS:%=build/verilog/%.v)
+DATASHEETS    := $(CELLS:%=build/datasheets/%.rst)
 HDL21_SOURCES := cells/netlist.py $(wildcard cells/common/*.py cells/*/schematic.py)
 PCELL_SOURCES := $(filter-out pcells/lef_writer.py,$(wildcard pcells/*.py))
+CHAR_SOURCES  := char/characterise.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE)
+KIT_LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+KIT_LEF       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venvs schematics layouts lefs update-lef test clean
+.PHONY: all venvs schematics layouts lefs extracted liberty verilog datasheets update-lef update-views test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: venvs schematics layouts lefs
+all: venvs schematics layouts lefs liberty verilog datasheets
 
 # ------------------------------------------------------------------------
 # Virtual environments
@@ -87,6 +97,57 @@ build/lef/%.lef: build/gds/%.gds $(TABLE) pcells/lef_writer.py
 # so they are refreshed only on request, after a layout change.
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
+
+# ------------------------------------------------------------------------
+# Extraction and characterisation
+# ------------------------------------------------------------------------
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/sehcells.toml
+	$(SIGNOFF) extract $(CONFIG) $*
+
+# One run characterises every cell at every corner, so that the pool
+# keeps all cores busy.
+$(RESULTS): $(EXTRACTED) $(CHAR_SOURCES)
+	mkdir -p $(@D)
+	$(PYTHON) char/characterise.py $(CELLS) $(CORNERS:%=--corner %) --build $(@D)
+	touch $@
+
+liberty: $(LIBERTY)
+
+build/lib/sehcells_typ_1p20V_25C.lib: $(RESULTS) char/liberty.py $(LEFS)
+	$(PYTHON) char/liberty.py $(CELLS) --corner tt --lef build/lef --out $(@D)
+
+build/lib/sehcells_slow_1p08V_125C.lib: $(RESULTS) char/liberty.py $(LEFS)
+	$(PYTHON) char/liberty.py $(CELLS) --corner ss --lef build/lef --out $(@D)
+
+# ------------------------------------------------------------------------
+# Verilog models and datasheets
+# ------------------------------------------------------------------------
+verilog: $(VERILOG)
+
+build/verilog/%.v: $(LIBERTY) char/verilog.py $(TABLE)
+	mkdir -p $(@D)
+	$(PYTHON) char/verilog.py $(LIBERTY:%=--lib %) --cell $* --table $(TABLE) --out $@
+
+datasheets: $(DATASHEETS)
+
+build/datasheets/sehlat_1.rst: $(LIBERTY) build/lef/sehlat_1.lef char/datasheet.py $(TABLE)
+	mkdir -p $(@D)
+	$(PYTHON) char/datasheet.py --cell sehlat_1 --table $(TABLE) \
+	    --lib tt=build/lib/sehcells_typ_1p20V_25C.lib --lib ss=build/lib/sehcells_slow_1p08V_125C.lib \
+	    --lef build/lef/sehlat_1.lef --kit-cell sg13g2_dlhq_1 \
+	    --kit-lib tt=$(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    --kit-lib ss=$(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    --kit-lef $(KIT_LEF) --out $@
+
+# Liberty, Verilog and datasheets are compared with their committed
+# copies by sign-off, like the LEF.
+update-views: $(LIBERTY) $(VERILOG) $(DATASHEETS)
+	mkdir -p lib doc/datasheets
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
