@@ -21,6 +21,7 @@ CELLS         := sehlat_1
 CORNERS       := tt ss
 LIBRARIES     := sehcells_typ_1p20V_25C sehcells_slow_1p08V_125C
 TABLE         := cells/common/cells.toml
+TABLE_FILES   := $(TABLE) cells/table.py
 CONFIG        := signoff/sehcells.toml
 PENDING       := signoff/pending
 SIGNOFF_LOG   := build/signoff.log
@@ -35,7 +36,7 @@ VERILOG       := $(CELLS:%=build/verilog/%.v)
 DATASHEETS    := $(CELLS:%=build/datasheets/%.rst)
 HDL21_SOURCES := cells/netlist.py $(wildcard cells/common/*.py cells/*/schematic.py)
 PCELL_SOURCES := $(filter-out pcells/lef_writer.py,$(wildcard pcells/*.py))
-CHAR_SOURCES  := char/characterise.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE)
+CHAR_SOURCES  := char/characterise.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE_FILES)
 KIT_LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_LEF       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
@@ -89,7 +90,7 @@ build/lef/sehsite.lef: pcells/lef_writer.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) pcells/lef_writer.py --site $@
 
-build/lef/%.lef: build/gds/%.gds $(TABLE) pcells/lef_writer.py
+build/lef/%.lef: build/gds/%.gds $(TABLE_FILES) pcells/lef_writer.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) pcells/lef_writer.py --gds $< --cell $* --table $(TABLE) --out $@
 
@@ -115,10 +116,10 @@ $(RESULTS): $(EXTRACTED) $(CHAR_SOURCES)
 
 liberty: $(LIBERTY)
 
-build/lib/sehcells_typ_1p20V_25C.lib: $(RESULTS) char/liberty.py $(LEFS)
+build/lib/sehcells_typ_1p20V_25C.lib: $(RESULTS) char/liberty.py $(LEFS) $(TABLE_FILES)
 	$(PYTHON) char/liberty.py $(CELLS) --corner tt --lef build/lef --out $(@D)
 
-build/lib/sehcells_slow_1p08V_125C.lib: $(RESULTS) char/liberty.py $(LEFS)
+build/lib/sehcells_slow_1p08V_125C.lib: $(RESULTS) char/liberty.py $(LEFS) $(TABLE_FILES)
 	$(PYTHON) char/liberty.py $(CELLS) --corner ss --lef build/lef --out $(@D)
 
 # ------------------------------------------------------------------------
@@ -126,13 +127,13 @@ build/lib/sehcells_slow_1p08V_125C.lib: $(RESULTS) char/liberty.py $(LEFS)
 # ------------------------------------------------------------------------
 verilog: $(VERILOG)
 
-build/verilog/%.v: $(LIBERTY) char/verilog.py $(TABLE)
+build/verilog/%.v: $(LIBERTY) char/verilog.py $(TABLE_FILES)
 	mkdir -p $(@D)
 	$(PYTHON) char/verilog.py $(LIBERTY:%=--lib %) --cell $* --table $(TABLE) --out $@
 
 datasheets: $(DATASHEETS)
 
-build/datasheets/sehlat_1.rst: $(LIBERTY) build/lef/sehlat_1.lef char/datasheet.py $(TABLE)
+build/datasheets/sehlat_1.rst: $(LIBERTY) build/lef/sehlat_1.lef char/datasheet.py char/verilog.py $(TABLE_FILES)
 	mkdir -p $(@D)
 	$(PYTHON) char/datasheet.py --cell sehlat_1 --table $(TABLE) \
 	    --lib tt=build/lib/sehcells_typ_1p20V_25C.lib --lib ss=build/lib/sehcells_slow_1p08V_125C.lib \

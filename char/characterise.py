@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from cells.table import TableError, read_entry  # noqa: E402
 from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest  # noqa: E402
 from sim.runner import (Corner, SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402
                         parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
@@ -46,16 +47,13 @@ def load_settings(path: Path = SETTINGS) -> dict:
 
 
 def load_cell(cell: str, path: Path = TABLE) -> dict:
-    if not path.is_file():
-        raise CharError(f"cell table {path} not found")
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if cell not in table:
-        raise CharError(f"{path}: no cell {cell}")
-    if table[cell].get("kind") != "latch":
-        raise CharError(f"{cell}: the characteriser has no plan for kind {table[cell].get('kind')!r}")
-    return table[cell]
-
+    try:
+        entry = read_entry(path, cell)
+    except TableError as error:
+        raise CharError(str(error)) from None
+    if entry.get("kind") != "latch":
+        raise CharError(f"{cell}: the characteriser has no plan for kind {entry.get('kind')!r}")
+    return entry
 
 # ------------------------------------------------------------------------
 # Waveforms and decks

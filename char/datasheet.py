@@ -6,7 +6,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char.verilog import (SUPPLY_USES, Latch, WriterError, check_units, find_cell,  # noqa: E402
+from cells.table import SUPPLY_USES, TableError, read_entry  # noqa: E402
+from char.verilog import (Latch, WriterError, check_units, find_cell,  # noqa: E402
                           numbers, read_latch, read_liberty, write_atomic)
 from char.verilog import read_table as read_cell_table  # noqa: E402
 
@@ -383,17 +383,19 @@ def page_text(ours, kit, corners, function, pins, sources):
 # ------------------------------------------------------------------------
 def table_pins(path, cell, signals, latch, capacitance, lib):
     """[(pin, direction, description)] in the order of the cell table."""
-    # read_table has checked the entry, but it leaves out the supplies.
-    entry = tomllib.loads(Path(path).read_text())[cell]
+    try:
+        entry = read_entry(path, cell)
+    except TableError as error:
+        raise DatasheetError(str(error)) from None
     roles = {latch.data: "Data input", latch.enable: "Gate, the latch is transparent while it is high",
              latch.output: "Data output"}
     directions = dict(signals)
 
     pins = []
     for pin in entry["pins"]:
-        use = entry.get("use", {}).get(pin)
+        use = entry["use"][pin]
         if use in SUPPLY_USES:
-            pins.append((pin, entry.get("direction", {}).get(pin, ""), SUPPLIES[use]))
+            pins.append((pin, entry["direction"][pin], SUPPLIES[use]))
             continue
         if pin not in roles:
             raise DatasheetError(f"{lib}: pin {pin} of {cell} is none of the data input, enable "

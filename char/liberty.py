@@ -8,11 +8,14 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "common" / "cells.toml"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from cells.table import TableError, read_entry  # noqa: E402
 
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
@@ -262,10 +265,6 @@ def load_report(path: Path) -> dict:
 
 
 def write_library(cells: list, corner_name: str, results: Path, lef: Path, table: Path) -> tuple:
-    if not table.is_file():
-        raise LibertyError(f"cell table {table} not found")
-    with open(table, "rb") as handle:
-        cell_table = tomllib.load(handle)
     reports = [load_report(results / f"{cell}.{corner_name}.json") for cell in cells]
     corners = {json.dumps(report["corner"], sort_keys=True) for report in reports}
     indices = {json.dumps(report["index"], sort_keys=True) for report in reports}
@@ -282,9 +281,10 @@ def write_library(cells: list, corner_name: str, results: Path, lef: Path, table
     writer.line()
     header(writer, name, corner, index)
     for cell, report in zip(cells, reports):
-        entry = cell_table.get(cell)
-        if entry is None:
-            raise LibertyError(f"{table}: no cell {cell}")
+        try:
+            entry = read_entry(table, cell)
+        except TableError as error:
+            raise LibertyError(str(error)) from None
         if entry.get("kind") != "latch":
             raise LibertyError(f"{cell}: no Liberty writer for kind {entry.get('kind')!r}")
         if report["cell"] != cell:

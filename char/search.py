@@ -85,30 +85,27 @@ def serpentine(rows: int, columns: int) -> list:
 # Reducers
 # ------------------------------------------------------------------------
 
-def largest(values) -> float:
-    """Largest of the values; an empty or non-finite input fails."""
+def checked(values) -> list:
+    """The values as a list; an empty list or a non-finite value fails."""
     values = list(values)
     if not values:
         raise SearchError("nothing to reduce")
     for value in values:
         if value is None or not math.isfinite(value):
             raise SearchError(f"value {value!r} in reduction")
-    return max(values)
+    return values
+
+
+def largest(values) -> float:
+    return max(checked(values))
 
 
 def smallest(values) -> float:
-    values = list(values)
-    if not values:
-        raise SearchError("nothing to reduce")
-    for value in values:
-        if value is None or not math.isfinite(value):
-            raise SearchError(f"value {value!r} in reduction")
-    return min(values)
+    return min(checked(values))
 
 
 def mean(values) -> float:
-    values = list(values)
-    smallest(values)
+    values = checked(values)
     return sum(values) / len(values)
 
 

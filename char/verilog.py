@@ -6,9 +6,11 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cells.table import DIRECTIONS, SUPPLY_USES, TableError, read_entry  # noqa: E402,F401
 
 WRITER = "char/verilog.py"
 
@@ -21,9 +23,6 @@ LOAD_UNIT = ("1", "pf")
 
 SLEW_VARIABLES = {"input_net_transition", "constrained_pin_transition", "related_pin_transition"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
-
-SUPPLY_USES = {"power", "ground"}
-DIRECTIONS  = ("input", "output", "inout")
 
 
 class WriterError(Exception):
@@ -379,36 +378,14 @@ def read_cell(path, name):
 def read_table(path, cell):
     """(description, [(pin, direction)] of the signal pins in table order)."""
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise WriterError(f"cell table {path} does not exist") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise WriterError(f"cell table {path} is not valid TOML ({error})") from None
-
-    entry = table.get(cell)
-    if not isinstance(entry, dict):
-        raise WriterError(f"cell table {path} has no entry [{cell}]")
+        entry = read_entry(path, cell)
+    except TableError as error:
+        raise WriterError(str(error)) from None
     description = entry.get("function")
-    pins = entry.get("pins")
-    directions = entry.get("direction", {})
-    uses = entry.get("use", {})
     if not isinstance(description, str) or not description:
         raise WriterError(f"[{cell}] in {path} has no function to describe it")
-    if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
-        raise WriterError(f"[{cell}] in {path} has no list of pins")
-    if not isinstance(directions, dict) or not isinstance(uses, dict):
-        raise WriterError(f"[{cell}] in {path} needs direction and use as tables keyed by pin")
-
-    signals = []
-    for pin in pins:
-        if uses.get(pin) in SUPPLY_USES:
-            continue
-        if directions.get(pin) not in DIRECTIONS:
-            raise WriterError(f"pin {pin} of [{cell}] in {path} has direction {directions.get(pin)!r}, "
-                              f"expected one of {', '.join(DIRECTIONS)}")
-        signals.append((pin, directions[pin]))
+    signals = [(pin, entry["direction"][pin]) for pin in entry["pins"] if entry["use"][pin] not in SUPPLY_USES]
     return description, signals
-
 
 # ------------------------------------------------------------------------
 # Verilog text

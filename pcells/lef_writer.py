@@ -4,10 +4,12 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cells.table import TableError, read_entry  # noqa: E402
 
 # ------------------------------------------------------------------------
 # Frame and layers
@@ -34,39 +36,10 @@ class LefError(Exception):
 def read_table(path, cell):
     """[(pin, LEF direction, LEF use)] in the table's order."""
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise LefError(f"cell table {path} does not exist") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LefError(f"cell table {path} is not valid TOML ({error})") from None
-
-    entry = table.get(cell)
-    if not isinstance(entry, dict):
-        raise LefError(f"cell table {path} has no entry [{cell}]")
-    pins = entry.get("pins")
-    if not isinstance(pins, list) or not pins or not all(isinstance(pin, str) for pin in pins):
-        raise LefError(f"[{cell}] in {path} has no list of pins")
-    if len(set(pins)) != len(pins):
-        raise LefError(f"[{cell}] in {path} lists a pin twice")
-
-    directions = entry.get("direction", {})
-    uses = entry.get("use", {})
-    if not isinstance(directions, dict) or not isinstance(uses, dict):
-        raise LefError(f"[{cell}] in {path} needs direction and use as tables keyed by pin")
-    if stray := sorted((set(directions) | set(uses)) - set(pins)):
-        raise LefError(f"[{cell}] in {path} names {', '.join(stray)}, which is not in its pins")
-
-    found = []
-    for pin in pins:
-        direction = directions.get(pin)
-        if not isinstance(direction, str) or direction not in DIRECTIONS:
-            raise LefError(f"pin {pin} of [{cell}] in {path} has direction {direction!r}, "
-                           f"expected one of {', '.join(DIRECTIONS)}")
-        use = uses.get(pin, "signal")
-        if not isinstance(use, str) or use not in USES:
-            raise LefError(f"pin {pin} of [{cell}] in {path} has use {use!r}, expected one of {', '.join(USES)}")
-        found.append((pin, DIRECTIONS[direction], USES[use]))
-    return found
+        entry = read_entry(path, cell)
+    except TableError as error:
+        raise LefError(str(error)) from None
+    return [(pin, DIRECTIONS[entry["direction"][pin]], USES[entry["use"][pin]]) for pin in entry["pins"]]
 
 
 # ------------------------------------------------------------------------

@@ -238,10 +238,10 @@ def test_held_copy_brings_out_the_node(tmp_path):
 
 def test_unknown_cell_kind_fails(tmp_path):
     table = tmp_path / "cells.toml"
-    table.write_text('[nokit_cell]\nkind = "flop"\npins = ["D"]\n')
+    table.write_text('[nokit_cell]\nkind = "flop"\npins = ["D"]\ndirection = { D = "input" }\n')
     with pytest.raises(characterise.CharError, match="no plan"):
         characterise.load_cell("nokit_cell", table)
-    with pytest.raises(characterise.CharError, match="no cell"):
+    with pytest.raises(characterise.CharError, match=r"no entry \[missing\]"):
         characterise.load_cell("missing", table)
 
 
