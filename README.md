@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, and rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
+`make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, extracts each layout with `signoff extract`, characterises the extracted netlists, and writes the Liberty files, Verilog models and datasheets. It rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
 
-CI runs .ci/run on a clean clone. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME. It prints the wall and CPU time of each stage and ends with signoff/pending.
+CI runs .ci/run on a clean clone. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation as a stage of its own. It prints the wall and CPU time of each stage and ends with signoff/pending.
 
 ## 2 Tools
 
@@ -24,16 +24,16 @@ The tools below must be on PATH, with the IHP SG13G2 PDK under $PDK_ROOT (defaul
 | klayout | layouts from the stick files and PCells |
 | $PYTHON_EXE (default /opt/eda/bin/python3) | LEF writer, which needs the klayout module |
 | python3 (3.11) | the two Python environments |
-| ngspice | schematic benches |
+| ngspice | schematic benches and characterisation |
 | magic, netgen | extraction and LVS inside sign-off |
 | iverilog, yosys | reading the Verilog models inside sign-off |
-| signoff | the project's sign-off |
+| signoff | the project's sign-off, and the extraction that the characteriser simulates |
 
 The Python packages live in two environments, which `make` creates.
 
 | Environment | Packages | Used for |
 |---|---|---|
-| .venv | pytest 9.2.0, klayout 0.30.12 | unit tests and benches |
+| .venv | pytest 9.2.0, klayout 0.30.12, docutils 0.23.2 | unit tests and benches, and the datasheet rendering test |
 | .venv-hdl21 | ihp-hdl21 7.0.0 | schematics, written by cells/netlist.py |
 
 The Makefile exports PDK_ROOT and KLAYOUT_PATH. It sets PDK=ihp-sg13g2 only for pytest, whose benches run ngspice with the kit's models, and leaves the shell's PDK to sign-off.
@@ -42,7 +42,7 @@ The Makefile exports PDK_ROOT and KLAYOUT_PATH. It sets PDK=ihp-sg13g2 only for 
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and `make test` accepts it while the library is being built. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
-The configuration signoff/sehcells.toml includes signoff/sehcells.limits.toml, an exact copy of the locked specification, which must never be edited. `signoff lock` compares the two. The committed LEF files under lef/ are compared with the ones just built in build/lef/, so after a layout change `make update-lef` copies the new abstracts into lef/ for the commit.
+The configuration signoff/sehcells.toml includes signoff/sehcells.limits.toml, an exact copy of the locked specification, which must never be edited. `signoff lock` compares the two. The committed views are compared with the ones just built: LEF under lef/, Liberty under lib/, Verilog under verilog/ and datasheets under doc/datasheets/. After a layout change `make update-lef` copies the new abstracts into lef/, and after a change that moves a characterised figure `make update-views` copies the Liberty files, Verilog models and datasheets, for the commit.
 
 ## 4 Make targets
 
@@ -55,7 +55,12 @@ The targets below are available.
 | schematics | build/schematic/CELL.spice |
 | layouts | build/gds/CELL.gds from cells/CELL/CELL.sticks |
 | lefs | build/lef/CELL.lef and build/lef/sehsite.lef |
+| extracted | build/extracted/CELL.spice from `signoff extract` |
+| liberty | build/lib/sehcells_typ_1p20V_25C.lib and build/lib/sehcells_slow_1p08V_125C.lib |
+| verilog | build/verilog/CELL.v with delays from the Liberty files |
+| datasheets | build/datasheets/CELL.rst |
 | update-lef | copies build/lef/*.lef into lef/ |
+| update-views | copies the Liberty files, Verilog models and datasheets into lib/, verilog/ and doc/datasheets/ |
 | test | all, pytest, sign-off, then the pending list |
 | clean | removes build/ and Python caches |
 
@@ -81,3 +86,34 @@ Before a cell is drawn, its schematic passes the capture and retention benches o
 
 A retention case that fails and is listed on signoff/pending under sehlat_1:retention:CORNER/CASE is printed as a known miss. An unlisted failure, or a listed case that passes, fails the test.
 
+
+## 7 Characterisation
+
+The characteriser char/characterise.py simulates the netlist that `signoff extract` writes to build/extracted/, which is the netlist that sign-off's arcs check simulates, with the kit's models at tt and ss. Every table and every search runs in one ngspice session. ngspice starts once on a deck whose sources are set by parameters, and the characteriser steps it through its pipe with alterparam, reset and tran, so the start-up is paid once. Each session has its own folder under build/char/CELL/CORNER/ with the kit's .spiceinit and `set num_threads=1`, and a pool runs as many sessions as the machine has cores. A held state is set by .ic at the node levels that a real write leaves, taken from one short batch run per state. Inputs are straight ramps, delays are taken at 50 % of VDD and slews from 20 % to 80 %, and the solver options are those of sign-off's decks, with a time step of 1/200 of the edge window.
+
+The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| D to Q delay, transition and energy | latch open, D rises then falls, kit's 7 by 7 index |
+| GATE to Q delay, transition and energy | latch holds the bit opposite to D, GATE opens, kit's 7 by 7 index |
+| internal energy | energy from VDD over the edge window, less leakage and, for a rising Q, the load's CV2 |
+| setup of D | smallest margin from D to the falling GATE at which Q takes the new level with a D to Q delay at most 10 % above its settled value, 3 by 3 |
+| hold of D | smallest margin from the falling GATE to D at which Q keeps the old level and moves less than 10 % of VDD towards the new one, 3 by 3 |
+| pulse width of GATE | shortest high pulse, 50 % to 50 %, that writes D over the opposite bit with a GATE to Q delay at most 10 % above that of a long pulse, the larger of the two bits |
+| pin capacitance | charge from the pin's source over the swing, averaged over the held states at every slew and, for D, the open state at the lightest load, with the extremes as the range |
+| hidden energy | D toggling while the latch holds, and GATE closing and opening with D equal to Q |
+| leakage | power from every source at the DC point of each of the six states |
+
+A pulse narrower than its ramp is drawn as a triangle at the slope of the slew, so the pulse width at slow slews is the cell's own and not the ramp's. In a held state the DC point is pinned by a source on DH at its rail, whose power is counted, because .nodeset alone let two held states fall to the other bit.
+
+Each grid point of a constraint table starts from the result of the grid point before it, a neighbour in a serpentine order, and a setup also moves by the change in the settled D to Q delay between the two D slews. The search tries the guess less and plus a width that grows with the slew step, steps outwards until a pass and a fail are bracketed, then bisects for at most 6 steps or down to 2 ps, and reports the passing end. A search that has not bracketed its margin within 8 trials stops the characterisation. char/settings.toml holds the grids and search settings. The planned number of steps for one cell at one corner is at most 481, against 562 on the line of architecture Section 9 (9,000 steps for 8 cells at 2 corners), and a unit test fails when it grows past that line.
+
+The table below gives the figures of the CI run of .ci/run on commit 2e376d2, on 8 cores.
+
+| Figure | tt | ss |
+|---|---|---|
+| steps | 479 | 479 |
+| mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.64 % to +0.31 % | -4.60 % to -0.15 % |
+
+The two corners took 45.1 s of wall time and 328.4 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.6 % below ngspice, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs, and passes all 43 items at tt and ss in that run.
