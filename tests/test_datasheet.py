@@ -27,13 +27,7 @@ spec = importlib.util.spec_from_file_location("datasheet", GENERATOR)
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
-TABLE = """\
-[sehlat_1]
-function  = "SEH latch, transparent while GATE is high"
-pins      = ["D", "GATE", "Q", "VDD", "VSS"]
-direction = { D = "input", GATE = "input", Q = "output", VDD = "inout", VSS = "inout" }
-use       = { VDD = "power", VSS = "ground" }
-"""
+TABLE = (CASES / "sehlat_1_cells.toml").read_text()
 
 # Offset of each column from the bases of sehlat_1 at tt, in ns, as the
 # case files give them

@@ -21,13 +21,7 @@ spec = importlib.util.spec_from_file_location("verilog_writer", WRITER)
 verilog_writer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(verilog_writer)
 
-TABLE = """\
-[sehlat_1]
-function  = "SEH latch, transparent while GATE is high"
-pins      = ["D", "GATE", "Q", "VDD", "VSS"]
-direction = { D = "input", GATE = "input", Q = "output", VDD = "inout", VSS = "inout" }
-use       = { VDD = "power", VSS = "ground" }
-"""
+TABLE = (CASES / "sehlat_1_cells.toml").read_text()
 
 BENCH = """\
 `timescale 1ns/1ps
