@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from damage import cut_short, drop_hold_fall
 
 ROOT      = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "char" / "datasheet.py"
@@ -261,17 +262,6 @@ def test_values_must_fill_the_index(tmp_path):
 # ------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------
-def cut_short(text):
-    return text[:text.index("timing_type : hold_falling;")]
-
-
-def drop_hold_fall(text):
-    hold = text.index("timing_type : hold_falling;")
-    start = text.index("fall_constraint", hold)
-    end = text.index("}", start) + 1
-    return text[:start] + text[end:]
-
-
 def move_load(text):
     return text.replace('index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");',
                         'index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.11, 0.18, 0.3");')

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from damage import cut_short, drop_hold_fall
 
 ROOT   = Path(__file__).resolve().parents[1]
 WRITER = ROOT / "char" / "verilog.py"
@@ -151,17 +152,6 @@ def test_least_first_and_greatest_over_libraries(tmp_path, table):
 # ------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------
-def cut_short(text):
-    return text[:text.index("timing_type : hold_falling;")]
-
-
-def drop_hold_fall(text):
-    hold = text.index("timing_type : hold_falling;")
-    start = text.index("fall_constraint", hold)
-    end = text.index("}", start) + 1
-    return text[:start] + text[end:]
-
-
 @pytest.mark.parametrize("edit, message", [
     (cut_short, "the file ends early"),
     (drop_hold_fall, "hold_falling arc from GATE to D of sehlat_1 has no fall_constraint table"),
