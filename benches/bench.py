@@ -14,16 +14,14 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sim import runner  # noqa: E402
-from sim.runner import (Corner, SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402,F401
-                        parse_measurements, run_pool, subckt_ports, write_deck)
+from sim.runner import (LOGIC_HIGH, LOGIC_LOW, Corner, SimError, instance_line, load_corners,  # noqa: E402,F401
+                        logic_level, models_path, ngspice, parse_measurements, run_pool, subckt_ports, write_deck)
 
 BENCHES   = ROOT / "benches"
 BUILD     = ROOT / "build" / "bench"
 POOL_SIZE = 3
 
 RAMP            = 50e-12
-LOGIC_LOW       = 0.1
-LOGIC_HIGH      = 0.9
 RETENTION_LIMIT = 0.2
 LEAKAGE         = 1e-9
 
@@ -156,15 +154,6 @@ def common_values(cell: str, corner: Corner, netlist: Path, latch: Latch, case: 
         "vdd": f"{corner.vdd:g}",
         "instance": instance_line(netlist, cell, latch.nets()),
     }
-
-
-def logic_level(value: float, vdd: float):
-    """1 above 90 % of VDD, 0 below 10 %, None in between."""
-    if value >= LOGIC_HIGH * vdd:
-        return 1
-    if value <= LOGIC_LOW * vdd:
-        return 0
-    return None
 
 
 # ------------------------------------------------------------------------

@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from cells.table import TableError, read_entry  # noqa: E402
+from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest  # noqa: E402
-from sim.runner import (Corner, SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402
-                        parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
+from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
+                        ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
 from sim.session import Session  # noqa: E402
 
 SETTINGS = ROOT / "char" / "settings.toml"
@@ -205,17 +205,9 @@ def settle(bench: Bench, build: Path, data: int, stored: int) -> dict:
     run_folder = folder(build, bench.cell, bench.corner, name)
     deck_path = write_deck(run_folder, deck)
     measured = parse_measurements(ngspice(run_folder, deck_path), list(HELD_NODES) + ["qend"])
-    if logic(measured.pop("qend"), bench.vdd) != stored:
+    if logic_level(measured.pop("qend"), bench.vdd) != stored:
         raise CharError(f"{bench.cell} {bench.corner.name} {name}: Q does not hold {stored}")
     return measured
-
-
-def logic(value: float, vdd: float):
-    if value >= 0.9 * vdd:
-        return 1
-    if value <= 0.1 * vdd:
-        return 0
-    return None
 
 
 # ------------------------------------------------------------------------
@@ -356,7 +348,7 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
 
         def passes(data_slew: float, clock_slew: float, margin: float) -> bool:
             values = run(data_slew, clock_slew, margin)
-            if logic(values["qend"], bench.vdd) != final:
+            if logic_level(values["qend"], bench.vdd) != final:
                 return False
             if kind == "setup":
                 limit = (1 + constraint["pushout"]) * settled[data_slew]
@@ -369,7 +361,7 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
             data_slew, clock_slew = slews[row], slews[column]
             if kind == "setup" and data_slew not in settled:
                 values = run(data_slew, clock_slew, 1.0 + 2 * ramp(max(slews)) / NS)
-                if values["delay"] is None or logic(values["qend"], bench.vdd) != final:
+                if values["delay"] is None or logic_level(values["qend"], bench.vdd) != final:
                     raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction}: no settled delay at slew {data_slew}")
                 settled[data_slew] = values["delay"]
 
@@ -429,13 +421,13 @@ def pulse_width(bench: Bench, build: Path, stored: int, held: dict) -> dict:
             if width <= 0:
                 return False
             values = run(slew, width)
-            return (logic(values["qend"], bench.vdd) == data and values["delay"] is not None
+            return (logic_level(values["qend"], bench.vdd) == data and values["delay"] is not None
                     and values["delay"] <= (1 + constraint["pushout"]) * settled[slew])
 
         previous = None
         for slew in slews:
             values = run(slew, 1.0 + 2 * ramp(slew) / NS)
-            if values["delay"] is None or logic(values["qend"], bench.vdd) != data:
+            if values["delay"] is None or logic_level(values["qend"], bench.vdd) != data:
                 raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored}: no settled write at slew {slew}")
             settled[slew] = values["delay"]
             if previous is None:
@@ -595,7 +587,7 @@ def leakage(bench: Bench, build: Path, held: dict) -> dict:
     measured = parse_measurements(ngspice(run_folder, deck), names)
     rows = []
     for number, (gate, data, stored) in enumerate(states):
-        if logic(measured[f"q{number}"], bench.vdd) != stored:
+        if logic_level(measured[f"q{number}"], bench.vdd) != stored:
             raise CharError(f"{bench.cell} {bench.corner.name} leakage state {number}: Q is not {stored}")
         power = measured[f"power{number}"] / 1e-12
         if not power > 0:
@@ -651,10 +643,10 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
         netlist = netlists / f"{cell}.spice"
         if not netlist.is_file():
             raise CharError(f"extracted netlist {netlist} not found")
-        pins = {"data": "D", "enable": "GATE", "output": "Q"}
-        missing = [pin for pin in pins.values() if pin not in table["pins"]]
-        if missing:
-            raise CharError(f"{cell}: cell table lacks pin {', '.join(missing)}")
+        try:
+            pins = latch_pins(table, TABLE, cell)
+        except TableError as error:
+            raise CharError(str(error)) from None
         for name in corner_names:
             benches.append(Bench(cell, corners[name], netlist, pins, settings))
 
@@ -715,6 +707,7 @@ def assemble(bench: Bench, parts: dict, steps: int) -> dict:
     settings = bench.settings
     index = settings["index"]
     slews = index["constraint_slew"]
+    data, enable = bench.pins["data"], bench.pins["enable"]
 
     def constraint(kind):
         return {"rise_constraint": parts[f"{kind}_rise"]["table"], "fall_constraint": parts[f"{kind}_fall"]["table"]}
@@ -755,13 +748,13 @@ def assemble(bench: Bench, parts: dict, steps: int) -> dict:
         "index": index,
         "leakage": leakage_rows,
         "cell_leakage_power": mean([row["power"] for row in leakage_rows]),
-        "pins": {"D": capacitance(data_caps), "GATE": capacitance(clock_caps)},
-        "arcs": {"D": parts["data_to_q"]["tables"], "GATE": parts["gate_to_q"]["tables"]},
-        "midpoint": {"D": parts["data_to_q"]["midpoint"], "GATE": parts["gate_to_q"]["midpoint"]},
+        "pins": {data: capacitance(data_caps), enable: capacitance(clock_caps)},
+        "arcs": {data: parts["data_to_q"]["tables"], enable: parts["gate_to_q"]["tables"]},
+        "midpoint": {data: parts["data_to_q"]["midpoint"], enable: parts["gate_to_q"]["midpoint"]},
         "setup": constraint("setup"),
         "hold": constraint("hold"),
         "pulse": pulse,
-        "hidden_power": {"D": hidden("data"), "GATE": hidden("clock")},
+        "hidden_power": {data: hidden("data"), enable: hidden("clock")},
         "trials": {name: parts[name]["trials"] for name in parts if "trials" in parts[name]},
         "settled": {name: parts[name]["settled"] for name in parts if "settled" in parts[name]},
     }

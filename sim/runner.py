@@ -196,6 +196,19 @@ def parse_measurements(text: str, names: list) -> dict:
     return found
 
 
+LOGIC_LOW  = 0.1
+LOGIC_HIGH = 0.9
+
+
+def logic_level(value: float, vdd: float):
+    """1 above 90 % of VDD, 0 below 10 %, None in between."""
+    if value >= LOGIC_HIGH * vdd:
+        return 1
+    if value <= LOGIC_LOW * vdd:
+        return 0
+    return None
+
+
 # ------------------------------------------------------------------------
 # Pool
 # ------------------------------------------------------------------------
