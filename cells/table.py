@@ -52,3 +52,13 @@ def read_entry(path, cell) -> dict:
         if not isinstance(use, str) or use not in USES:
             raise TableError(f"pin {pin} of [{cell}] in {path} has use {use!r}, expected one of {', '.join(USES)}")
     return entry | {"use": {pin: uses.get(pin, "signal") for pin in pins}}
+
+
+def latch_pins(entry: dict, path, cell) -> dict:
+    """Data, enable and output pins of a latch entry."""
+    roles = entry.get("latch")
+    if not isinstance(roles, dict) or sorted(roles) != ["data", "enable", "output"]:
+        raise TableError(f"[{cell}] in {path} needs latch = {{ data, enable, output }}")
+    if stray := sorted(pin for pin in roles.values() if pin not in entry["pins"]):
+        raise TableError(f"[{cell}] in {path} gives its latch {', '.join(map(str, stray))}, which is not in its pins")
+    return dict(roles)

@@ -15,7 +15,7 @@ TABLE = ROOT / "cells" / "common" / "cells.toml"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from cells.table import TableError, read_entry  # noqa: E402
+from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
@@ -283,13 +283,14 @@ def write_library(cells: list, corner_name: str, results: Path, lef: Path, table
     for cell, report in zip(cells, reports):
         try:
             entry = read_entry(table, cell)
+            if entry.get("kind") != "latch":
+                raise LibertyError(f"{cell}: no Liberty writer for kind {entry.get('kind')!r}")
+            pins = latch_pins(entry, table, cell)
         except TableError as error:
             raise LibertyError(str(error)) from None
-        if entry.get("kind") != "latch":
-            raise LibertyError(f"{cell}: no Liberty writer for kind {entry.get('kind')!r}")
         if report["cell"] != cell:
             raise LibertyError(f"results for {report['cell']} filed under {cell}")
-        latch_cell(writer, report, lef_area(lef / f"{cell}.lef", cell), {"data": "D", "enable": "GATE", "output": "Q"})
+        latch_cell(writer, report, lef_area(lef / f"{cell}.lef", cell), pins)
     writer.close()
     return name, "\n".join(writer.lines) + "\n"
 

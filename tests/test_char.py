@@ -430,3 +430,17 @@ def test_mid_point_check_is_reported():
             check = report["midpoint"][pin][key]
             assert check["table"] > 0 and check["simulated"] > 0
             assert abs(check["error_pct"]) < 10
+
+
+@pytest.mark.parametrize("latch, message", [
+    ("", "needs latch"),
+    ('latch = { data = "D", enable = "GATE" }\n', "needs latch"),
+    ('latch = { data = "D", enable = "GATE_N", output = "Q" }\n', "GATE_N, which is not in its pins"),
+])
+def test_latch_pins_come_from_the_table(tmp_path, latch, message):
+    table = tmp_path / "cells.toml"
+    table.write_text('[nokit_latch]\nkind = "latch"\npins = ["D", "GATE", "Q"]\n'
+                     'direction = { D = "input", GATE = "input", Q = "output" }\n' + latch)
+    entry = characterise.load_cell("nokit_latch", table)
+    with pytest.raises(characterise.TableError, match=message):
+        characterise.latch_pins(entry, table, "nokit_latch")
