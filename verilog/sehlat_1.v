@@ -34,11 +34,11 @@ module sehlat_1 (D, GATE, Q);
 	// Timing
 	// (least:first:greatest) over the Liberty files, at the grid point nearest 0.1 ns slew and 0.02 pF
 	specify
-		(D => Q) = (0.217099:0.217099:0.34131, 0.238418:0.238418:0.379896);
-		(posedge GATE => (Q : D)) = (0.306453:0.306453:0.478623, 0.296395:0.296395:0.455913);
-		$setuphold (negedge GATE, posedge D, 0.01875:0.01875:0.0425, -0.005:-0.00125:-0.00125, notifier);
-		$setuphold (negedge GATE, negedge D, 0.085:0.085:0.145, -0.09:-0.0525:-0.0525, notifier);
-		$width (posedge GATE, 0.13125:0.13125:0.22, 0, notifier);
+		(D => Q) = (0.217786:0.217786:0.342563, 0.239356:0.239356:0.381494);
+		(posedge GATE => (Q : D)) = (0.307631:0.307631:0.480646, 0.297473:0.297473:0.457325);
+		$setuphold (negedge GATE, posedge D, 0.0175:0.0175:0.03875, -0.005:-0.00125:-0.00125, notifier);
+		$setuphold (negedge GATE, negedge D, 0.0875:0.0875:0.145, -0.09:-0.05375:-0.05375, notifier);
+		$width (posedge GATE, 0.13375:0.13375:0.225, 0, notifier);
 	endspecify
 
 endmodule
