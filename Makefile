@@ -39,14 +39,20 @@ PCELL_SOURCES := $(filter-out pcells/lef_writer.py,$(wildcard pcells/*.py))
 CHAR_SOURCES  := char/characterise.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE_FILES)
 KIT_LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_LEF       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+FLOW_HOME     ?= /opt/orfs/flow
+NUM_CORES     ?= $(shell nproc)
+BLOCK         := build/block/6_final.odb build/block/6_final.gds
+BLOCK_SOURCES := block/config.mk block/sehblock.v block/sehblock.sdc
+BLOCK_WORK    := build/block/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/sehblock/base
 
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venvs schematics layouts lefs extracted liberty verilog datasheets update-lef update-views test clean
+.PHONY: all venvs schematics layouts lefs extracted liberty verilog datasheets block block-report update-lef update-views test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: venvs schematics layouts lefs liberty verilog datasheets
+all: venvs schematics layouts lefs liberty verilog datasheets block
 
 # ------------------------------------------------------------------------
 # Virtual environments
@@ -149,6 +155,29 @@ update-views: $(LIBERTY) $(VERILOG) $(DATASHEETS)
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
+
+# ------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------
+# OpenROAD-flow-scripts on ihp-sg13g2 with the library's views just built.
+# Each build starts from an empty work folder.  TMPDIR is short because
+# Yosys's abc hangs on a long one where TERM is unset, as under CI.
+block: $(BLOCK)
+
+$(BLOCK) &: $(BLOCK_SOURCES) $(LAYOUTS) $(LEFS) $(LIBERTY)
+	rm -rf $(BLOCK_WORK) $(BLOCK)
+	mkdir -p $(BLOCK_WORK)
+	start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk SEHCELLS=$(CURDIR) SEHCELLS_CELLS="$(CELLS)" \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NUM_CORES) \
+	    > $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; }; \
+	echo "$$(( $$(date +%s) - start )) $(NUM_CORES)" > $(BLOCK_WORK)/wall_seconds
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+# The figures of doc/block.rst, from the last build's metrics and logs.
+block-report: $(BLOCK) block/report.py
+	$(PYTHON) block/report.py --work $(BLOCK_WORK) --design sehblock --platform ihp-sg13g2
 
 # ------------------------------------------------------------------------
 # Tests and sign-off

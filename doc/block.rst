@@ -1,0 +1,65 @@
+=====================
+sehcells routed block
+=====================
+
+The block sehblock proves that the library's double-height cells place and route beside sg13g2_stdcell in OpenROAD. It is an eight-stage scrambler built from pairs of sehlat_1, a master open while CK is low and a slave open while CK is high, with kit XOR gates on the feedback and a kit XOR tree that gives the parity of the stages. Every row cell of the library appears at least eight times, and tests/test_block.py fails when a cell of the sign-off configuration's library.cells is missing from block/sehblock.v or appears fewer than eight times.
+
+1 Flow
+======
+
+``make block`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with block/config.mk and copies 6_final.odb and 6_final.gds to build/block/, where sign-off's routed check reads them. The flow takes the library's views just built in build/: the LEF abstracts, the typical and slow Liberty files, and the GDS of each cell.
+
+The settings below differ from the platform's defaults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value and reason
+   * - ADDITIONAL_SITES
+     - SehSite, so that ``initialize_floorplan`` adds double rows of 7.56 um beside the CoreSite rows. PLACE_SITE stays CoreSite.
+   * - DIE_AREA, CORE_AREA
+     - 160 by 160 um with the core from 20.16 um, because the platform's power ring needs a core of 100 um or more
+   * - FILL_CELLS
+     - sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b in its DRC
+   * - OR_SEED
+     - 1
+
+The floorplan has 30 rows of CoreSite and 15 double rows of SehSite, each double row on a pair of kit rows whose lower rail is VSS. The platform's followpins cover the VSS and VDD rails of the sehlat_1 instances as they do for kit cells.
+
+2 Results
+=========
+
+The first routing run stopped in pin access with DRT-0073 on GATE of 12 of the 16 sehlat_1 instances. GATE was a Metal1 bar 0.16 um tall, 0.18 um above DH, which left no room for the 0.21 um Metal1 landing of a Via1. GATE now ends in a pad of 0.36 by 0.70 um beside the PK2 column, and every instance is reached.
+
+The figures below come from ``make block`` and ``python3 block/report.py --work build/block/flow --design sehblock --platform ihp-sg13g2`` on the working tree of the commit that added this page, on 8 cores while other simulations ran. Utilisation is low because the core is sized for the power ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - instances, fill cells aside
+     - 44
+   * - sequential cells, all sehlat_1
+     - 16
+   * - fill cells
+     - 3497
+   * - cell area
+     - 939.9 um2
+   * - core area
+     - 13553.6 um2
+   * - utilisation
+     - 6.9 %
+   * - routed wirelength
+     - 777 um
+   * - worst setup slack at 100 MHz, typical corner
+     - 2.992 ns
+   * - worst hold slack, typical corner
+     - 0.218 ns
+   * - flow wall time
+     - 117 s
+
+Sign-off's routed check passes on this block: every sehlat_1 instance is the cell as now drawn, the kit's KLayout DRC finds no violation, and LVS matches 464 devices. It leaves out the block's timing, antennas and density. Wirelength and wall time are not fixed from run to run. A run on 4 cores, before the Liberty was characterised again for the new GATE pad, gave 725 um of wire.

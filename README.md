@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, extracts each layout with `signoff extract`, characterises the extracted netlists, and writes the Liberty files, Verilog models and datasheets. It rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
+`make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, extracts each layout with `signoff extract`, characterises the extracted netlists, writes the Liberty files, Verilog models and datasheets, and routes the block of Section 8. It rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
 
-CI runs .ci/run on a clean clone. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation as a stage of its own. It prints the wall and CPU time of each stage and ends with signoff/pending.
+CI runs .ci/run on a clean clone. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation and the block as stages of their own. It prints the wall and CPU time of each stage and ends with signoff/pending.
 
 ## 2 Tools
 
@@ -26,6 +26,7 @@ The tools below must be on PATH, with the IHP SG13G2 PDK under $PDK_ROOT (defaul
 | python3 (3.11) | the two Python environments |
 | ngspice | schematic benches and characterisation |
 | magic, netgen | extraction and LVS inside sign-off |
+| OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow), with openroad, yosys and klayout | the routed block |
 | iverilog, yosys | reading the Verilog models inside sign-off |
 | signoff | the project's sign-off, and the extraction that the characteriser simulates |
 
@@ -50,7 +51,7 @@ The targets below are available.
 
 | Target | Action |
 |---|---|
-| all (default) | Python environments, schematics, layouts and LEF abstracts |
+| all (default) | Python environments, schematics, layouts, LEF abstracts, Liberty, Verilog, datasheets and the routed block |
 | venvs | .venv and .venv-hdl21 |
 | schematics | build/schematic/CELL.spice |
 | layouts | build/gds/CELL.gds from cells/CELL/CELL.sticks |
@@ -59,6 +60,8 @@ The targets below are available.
 | liberty | build/lib/sehcells_typ_1p20V_25C.lib and build/lib/sehcells_slow_1p08V_125C.lib |
 | verilog | build/verilog/CELL.v with delays from the Liberty files |
 | datasheets | build/datasheets/CELL.rst |
+| block | build/block/6_final.odb and 6_final.gds, the routed block of doc/block.rst |
+| block-report | the block's figures from its last build |
 | update-lef | copies build/lef/*.lef into lef/ |
 | update-views | copies the Liberty files, Verilog models and datasheets into lib/, verilog/ and doc/datasheets/ |
 | test | all, pytest, sign-off, then the pending list |
@@ -117,3 +120,8 @@ The table below gives the figures of the CI run of .ci/run on commit 2e376d2, on
 | mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.64 % to +0.31 % | -4.60 % to -0.15 % |
 
 The two corners took 45.1 s of wall time and 328.4 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.6 % below ngspice, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs, and passes all 43 items at tt and ss in that run.
+
+## 8 Routed block
+
+block/ holds a structural Verilog block, its constraints and an OpenROAD-flow-scripts configuration on the ihp-sg13g2 platform, which `make block` builds into build/block/. The block uses every cell of the sign-off configuration's library.cells at least eight times together with kit cells, and the double rows come from `ADDITIONAL_SITES = SehSite`. Sign-off's routed check reads its odb and GDS. doc/block.rst gives its figures and the run that made them.
+
