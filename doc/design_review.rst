@@ -72,7 +72,7 @@ Findings R1, R2, R3, R4 and R10 are of high severity and the others of medium se
 2 Cases of the second review
 ============================
 
-A second reading of the plan raised the cases below, which were found without simulation. Each was then run as the shortest simulation that shows it, on a small block at tt, and each held. None of the three parts is built yet, so each rule is written into the pending row of the part that must follow it, and the row stays on signoff/pending until that part lands with a test that covers the case.
+A second reading of the plan raised the cases below, which were found without simulation. Each was then run as the shortest simulation that shows it, on a small block at tt, and each held. The architecture took all three, together with four faults that a review of that change found, as cases S1 to S7 of Section 4.
 
 .. list-table::
    :header-rows: 1
@@ -87,17 +87,17 @@ A second reading of the plan raised the cases below, which were found without si
      - Proposed-I and Proposed-II slaves
      - With a stored 0 and CNF low, a strike lifts PDH. N11, an NMOS with its gate on DH, can only source current into DH with Vgs at or below zero, and P11 fails in the same way for a stored 1. DH then floats as in Type-I, and no binding row sees it because qcrit_order is only reported.
      - Pull DH up through two series PMOS gated by the complements of PDH and DH, and down through two series NMOS gated by the complements of NDH and DH. Bench DH with PDH or NDH forced wrong.
-     - holds, not built yet (pending row brief:review:proposed_restore)
+     - holds, taken into the architecture as S1 (Section 4)
    * - 2
      - struck-node table of the critical-charge bench
      - In sehlat_1 holding 0, a strike lifting QI turns on the P2-P3 path, PDH and then NDH rise, DH falls, and P7 keeps QI high. One node flips the bit, yet QI is never struck, so the reported smallest charge can be too high.
      - Strike QI, or the slave's equivalent feedback node, in both directions, in the bisection and in the sweep.
-     - holds, not built yet (pending row brief:review:qi_struck_node)
+     - holds, taken into the architecture as S2 (Section 4)
    * - 3
      - slave hold path option with CNF-gated stacks
      - With CNF high and CK low, the gated devices, P4 and N4 are all off, so PDH and NDH float. A paused shift can lose S, and CNF falling then loads the wrong bit into Q. sedff_t2_1 would also fail retention_scan_sedff_t2_1, since 1 nA for 5 us puts 5 fC on a floating node.
      - Drop that option and take the hold path from an inverter on the P1 and N1 drain node in every slave. Make the scan-hold bench watch PDH and NDH as well.
-     - holds, not built yet (pending row brief:review:slave_hold_path)
+     - holds, taken into the architecture as S3 (Section 4)
 
 The runs that decided each state are listed below, all at tt on the schematic-level blocks that the probes build.
 
@@ -186,3 +186,83 @@ The capacitor change was reviewed from the requirement and the change alone, on 
      - Open. The stack order is the candidate for a later circuit change, which needs its own review.
 
 The review found no fault in single-node strikes of 200 fC on PDH, NDH, n23 or n32 at ss, in the restore time after a strike (PDH 752 ps against 550 ps, DH disturbed by the same amount), in the shortest GATE pulse that writes at ss (110 to 120 ps), or in the cut restoring paths, which still move PDH or NDH by 797 mV or more.
+
+4 Cases S1 to S7 of the slave change
+====================================
+
+The architecture's slave change answers the three cases of Section 2 and four faults found by a review of the change, as listed in "Design review of the sehcells architecture", Section 3. The table gives each case with its severity, the fix as built or the reason it is not built, and the test or run that covers it. A case whose part is not built stands on signoff/pending under its brief:review key, with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix as built, or state
+     - Covered by
+   * - S1
+     - high
+     - The paper's N10-N11 and P10-P11 cannot drive DH towards its held level, so DH floats as in Type-I when PDH or NDH is struck (0.80 V after a 2 fC strike with PDH forced to 1).
+     - Not built. The pairs are turned round with QR gates in sedff_p2_1 and sedff_p1_1, which are not drawn yet.
+     - pending row brief:review:s1_turned_pairs, to be covered by the forced-copy bench of sedff_p2_1 at tt and ss
+   * - S2
+     - high
+     - QI is never struck, though a QI strike alone upsets sehlat_1 at 80 to 100 fC at tt.
+     - Not built. The critical-charge bench does not exist yet.
+     - pending row brief:review:s2_struck_nodes
+   * - S3
+     - high
+     - A CNF-gated hold path leaves PDH and NDH floating with CNF high and CK low (0.78 V and 0.85 V in 5 us at 1 nA).
+     - Not built. Every slave takes its hold path from QS, which sedff_t1_1 is the first to draw.
+     - pending row brief:review:s3_hold_path, to be covered by the scan-shift, release and retention benches of sedff_t1_1 and the fault slave_feedback_from_qi
+   * - S4
+     - high
+     - A restore pair gated by QS drives DS up after a strike on NDH with a stored 1. The review put the NDH critical charge at 64.6 fC (tt) and 48.5 fC (ss), and 218 fC and above 1000 fC with QR gates.
+     - Not built in a cell. The probe below confirms the QS case at both corners and contradicts the QR case at tt.
+     - probe ``benches/probe_restore_gate.py`` and tests/test_probe_restore_gate.py, and pending row brief:review:s4_restore_gate for the forced-copy bench of sedff_p2_1
+   * - S5
+     - medium
+     - A glitch rule on the outputs would set every worst charge near 3.4 fC, because 4 fC on PDH or NDH swings SCO through its buffer.
+     - Not built. The critical-charge bench does not exist yet.
+     - pending row brief:review:s5_upset_rule
+   * - S6
+     - medium
+     - An unsigned scan-hold limit counts PDH and NDH settling toward their rails after a single pass device as loss (about 0.5 us at ss).
+     - Not built. The scan-hold bench of sedff_t1_1 is not in the project yet.
+     - pending row brief:review:s6_signed_scanhold
+   * - S7
+     - low
+     - DS and QS in five flip-flops and QI in two latches add about 550 runs to the critical-charge line.
+     - Not built. The line of architecture Section 9 is 1,950 runs and 24 CPU-minutes, and the run-count test waits for the critical-charge bench.
+     - pending row brief:review:s7_budget
+
+4.1 Restore gate probe
+----------------------
+
+The probe benches/probe_restore_gate.py builds a Proposed-II slave in hold (CK and CNF low) at schematic level, with the device widths of the first cell and 0.15 um pairs on DS, and strikes NDH with a stored 1 and PDH with a stored 0 at 100 fC. In one variant the pairs take their gate from QS, in the other from QR, an inverter of their own on DS. An upset is DH or Q on the wrong side of half the supply 5 ns after the strike. The table gives the outcome of ``.venv/bin/python benches/probe_restore_gate.py --corner tt`` and ``--corner ss`` on commit a4902f5 with the probe added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Case
+     - QS gates, tt
+     - QR gates, tt
+     - QS gates, ss
+     - QR gates, ss
+   * - NDH, stored 1, 100 fC
+     - upset
+     - upset
+     - upset
+     - held
+   * - PDH, stored 0, 100 fC
+     - held
+     - held
+     - held
+     - held
+
+The QS case agrees with the review. The QR case at tt does not. Bracketing runs of the same deck at other charges, made outside the project's tree while the probe was written, put the NDH critical charge at 55 to 60 fC with QS gates, 80 to 85 fC with QR gates and 60 to 80 fC with no pairs at tt, and at 45 to 50 fC, 275 to 300 fC and 100 to 150 fC at ss. The review gave 64.6 fC, 218 fC and 112 fC at tt. At tt NDH falls to -0.82 V, N2-N3 pull QS to -0.40 V, P2-P3 pull PDH from 1.20 V to about 0.55 V, and P1 lifts DS against the 0.15 um N10-N11 pair while QR is still high. The upset therefore runs through the QS hold path and P1 rather than through the pair's gate, and the QR pair adds about 20 fC over no pairs. With QR gates the pairs also lower the PDH critical charge at tt from above 1000 fC to 500 to 700 fC.
+
+The case stays in the table as shown wrong at tt on this model. Its test stays in and is listed on signoff/pending as probe_restore_gate:tt/qr_gated_stored1_ndh_100fc, so it runs in CI without failing it and fails once it passes while still listed. The probe still tells the two gates apart at ss. sedff_p2_1 must be sized against this case before it is drawn, and its forced-copy bench will show whether the drawn cell passes the 100 fC NDH strike at tt.
+
