@@ -230,11 +230,12 @@ SHORT_SETUP   = 0.3e-9
 SHORT_PULSE   = 1e-9
 PULSE_LEAD    = 0.1e-9
 POWER_RAMP    = 10e-9
+LONG_CLOSE    = 7e-9
 FINE_STEP     = 10e-12
 FINE_SETTLE   = 10e-9
 
 LEVELS = ("hold", "transparent")
-WRITES = ("plain", "setup", "pulse", "powerup")
+WRITES = ("plain", "setup", "pulse", "powerup", "open")
 
 
 @dataclass(frozen=True)
@@ -248,6 +249,8 @@ class RetentionCase:
     def name(self) -> str:
         if self.write == "powerup":
             return f"{self.level}_{self.stored}_after_powerup"
+        if self.write == "open":
+            return f"{self.level}_{self.stored}_after_long_open"
         suffix = {
             "plain": "",
             "setup": f"_setup_{SHORT_SETUP * 1e9:g}".replace(".", "p"),
@@ -262,6 +265,7 @@ RETENTION_CASES = (
     tuple(RetentionCase(level, stored, previous) for level in LEVELS for stored in (0, 1) for previous in (0, 1))
     + tuple(RetentionCase("hold", stored, 1 - stored, write) for write in ("setup", "pulse") for stored in (0, 1))
     + tuple(RetentionCase("hold", stored, None, "powerup") for stored in (0, 1))
+    + tuple(RetentionCase("hold", stored, None, "open") for stored in (0, 1))
 )
 
 
@@ -329,7 +333,8 @@ def retention_stimulus(case: RetentionCase, open_level: int) -> Stimulus:
     earlier write does not fully reset the nodes driven through a single
     pass device, so the margins still shift with the held state that the
     t = 0 operating point lands in. A power-up case writes its bit while
-    VDD rises from 0 V and has no previous bit.
+    VDD rises from 0 V and has no previous bit, and a long-open case
+    holds the latch open from the operating point until it closes.
     """
     opened, closed = open_level, 1 - open_level
     if case.level not in LEVELS:
@@ -344,6 +349,14 @@ def retention_stimulus(case: RetentionCase, open_level: int) -> Stimulus:
         close = POWER_RAMP + WRITE_CLOSE - WRITE_OPEN
         return Stimulus(opened, [(close, closed)], case.stored, [(close + DATA_FLIP - WRITE_CLOSE, 1 - case.stored)],
                         close + WINDOW_START - WRITE_CLOSE, POWER_RAMP)
+
+    # Open since the operating point
+    # A copy written through one pass device creeps toward the rail while
+    # the latch stays open, so the closing edge meets it at its furthest.
+    if case.write == "open":
+        return Stimulus(opened, [(LONG_CLOSE, closed)], case.stored,
+                        [(LONG_CLOSE + DATA_FLIP - WRITE_CLOSE, 1 - case.stored)],
+                        LONG_CLOSE + WINDOW_START - WRITE_CLOSE)
 
     # Previous bit, then the stored bit
     if case.previous not in (0, 1):

@@ -28,6 +28,7 @@ RETENTION_CASE_NAMES = PLAIN_CASE_NAMES + [
     "hold_0_over_1_setup_0p3", "hold_1_over_0_setup_0p3",
     "hold_0_over_1_pulse_1n",  "hold_1_over_0_pulse_1n",
     "hold_0_after_powerup",    "hold_1_after_powerup",
+    "hold_0_after_long_open",  "hold_1_after_long_open",
 ]
 
 
@@ -285,6 +286,21 @@ def test_previous_write_just_past_logic_level(previous):
     bad = bench.LOGIC_HIGH * vdd - 1e-4 if previous else bench.LOGIC_LOW * vdd + 1e-4
     assert bench.judge_retention(run, retention_measured(vdd, 1 - previous, good))["passed"]
     assert not bench.judge_retention(run, retention_measured(vdd, 1 - previous, bad))["passed"]
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_long_open_write_starts_open(tt_decks, stored):
+    run = tt_decks[f"hold_{stored}_after_long_open"]
+    vdd = run.corner.vdd
+    clock = pwl_levels(run.deck, "vclock")
+    data = pwl_levels(run.deck, "vdata")
+    assert clock[0] == (0.0, pytest.approx(vdd))
+    assert data[0] == (0.0, pytest.approx(vdd * stored))
+    edges = clock_edges(clock, vdd)
+    assert len(edges) == 1 and edges[0][1] == 0 and edges[0][0] == pytest.approx(bench.LONG_CLOSE)
+    tran = next(line for line in run.deck.splitlines() if line.startswith(".tran"))
+    assert tran.split()[-1] != "uic"
+    assert "prior_q" not in run.measures
 
 
 def test_powerup_judged_without_previous_write():

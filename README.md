@@ -80,12 +80,14 @@ sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the differenc
 
 ## 6 Schematic benches
 
-Before a cell is drawn, its schematic passes the capture and retention benches of benches/bench.py at tt and ss, and `make test` runs both. The retention bench stops the clock at each level for 5 us with 1 nA on each storage node (PDH, NDH and DH) in its strike direction, and fails when a node moves more than 20 % of VDD or Q changes. The table gives the smallest margin of sehlat_1 over all cases, from commit 273c9d8.
+Before a cell is drawn, its schematic passes the capture and retention benches of benches/bench.py at tt and ss, and `make test` runs both. The retention bench stops the clock at each level for 5 us with 1 nA on each storage node (PDH, NDH and DH) in its strike direction, and fails when a node moves more than 20 % of VDD or Q changes. Each bit is written over a previous 0 and 1, with a short setup, with a short pulse, at power-up, and after the latch has stood open since the operating point. The table gives the smallest margin of sehlat_1 over all cases, from `benches/bench.py retention build/schematic/sehlat_1.spice` on the commit that added the long-open cases.
 
 | Corner | Limit (mV) | Margin (mV) | Case and node |
 |---|---|---|---|
-| tt | 240 | 84.09 | hold of 1 written over 1, NDH |
-| ss | 216 | 112.32 | transparent 0 written over 1, PDH |
+| tt | 240 | 48.45 | hold of 0 after a long open phase, PDH |
+| ss | 216 | -12.93 | hold of 1 after a long open phase, NDH, a known miss |
+
+While the latch stands open, the copy written through a single pass device creeps toward the rail (NDH to 1.008 V at ss), and after the close 1 nA carries it back toward the level that the hold stack restores. The other cases keep at least 84.09 mV at tt and 112.32 mV at ss (commit 273c9d8).
 
 A retention case that fails and is listed on signoff/pending under sehlat_1:retention:CORNER/CASE is printed as a known miss. An unlisted failure, or a listed case that passes, fails the test.
 
