@@ -17,7 +17,7 @@ VENV_HDL21    := .venv-hdl21
 VENV_PACKAGES := pytest==9.2.0 klayout==0.30.12 docutils==0.23.2
 HDL21_PACKAGE := ihp-hdl21==7.0.0
 
-CELLS         := sehlat_1
+CELLS         := sehlat_1 sedff_t1_1
 CORNERS       := tt ss
 LIBRARIES     := sehcells_typ_1p20V_25C sehcells_slow_1p08V_125C
 TABLE         := cells/common/cells.toml
@@ -36,9 +36,11 @@ VERILOG       := $(CELLS:%=build/verilog/%.v)
 DATASHEETS    := $(CELLS:%=build/datasheets/%.rst)
 HDL21_SOURCES := cells/netlist.py $(wildcard cells/common/*.py cells/*/schematic.py)
 PCELL_SOURCES := $(filter-out pcells/lef_writer.py,$(wildcard pcells/*.py))
-CHAR_SOURCES  := char/characterise.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE_FILES)
+CHAR_SOURCES  := char/characterise.py char/flipflop.py char/stimulus.py char/search.py char/settings.toml $(wildcard sim/*.py) $(TABLE_FILES)
 KIT_LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_LEF       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+SCANHOLD_US   := 1.278
+SCANHOLD_RUN  := benches/scan_hold.py at ss on the schematic, doc/circuits.rst Section 3
 FLOW_HOME     ?= /opt/orfs/flow
 NUM_CORES     ?= $(shell nproc)
 BLOCK         := build/block/6_final.odb build/block/6_final.gds
@@ -117,7 +119,9 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/sehcell
 # keeps all cores busy.
 $(RESULTS): $(EXTRACTED) $(CHAR_SOURCES)
 	mkdir -p $(@D)
-	$(PYTHON) char/characterise.py $(CELLS) $(CORNERS:%=--corner %) --build $(@D)
+# The flip-flops plan more session steps than the line of architecture
+# Section 9, which signoff/pending lists, so the run is let past it.
+	$(PYTHON) char/characterise.py $(CELLS) $(CORNERS:%=--corner %) --build $(@D) --over-budget
 	touch $@
 
 liberty: $(LIBERTY)
@@ -147,6 +151,17 @@ build/datasheets/sehlat_1.rst: $(LIBERTY) build/lef/sehlat_1.lef char/datasheet.
 	    --kit-lib tt=$(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib \
 	    --kit-lib ss=$(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
 	    --kit-lef $(KIT_LEF) --out $@
+
+# The scan-hold time is a reported figure of the scan-hold bench at ss on
+# the schematic (doc/circuits.rst, Section 3).
+build/datasheets/sedff_t1_1.rst: $(LIBERTY) build/lef/sedff_t1_1.lef char/datasheet.py char/verilog.py $(TABLE_FILES)
+	mkdir -p $(@D)
+	$(PYTHON) char/datasheet.py --cell sedff_t1_1 --table $(TABLE) \
+	    --lib tt=build/lib/sehcells_typ_1p20V_25C.lib --lib ss=build/lib/sehcells_slow_1p08V_125C.lib \
+	    --lef build/lef/sedff_t1_1.lef --kit-cell sg13g2_dfrbp_1 --kit-cell sg13g2_sdfrbp_1 \
+	    --kit-lib tt=$(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    --kit-lib ss=$(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    --kit-lef $(KIT_LEF) --scanhold-us $(SCANHOLD_US) --scanhold-run "$(SCANHOLD_RUN)" --out $@
 
 # Liberty, Verilog and datasheets are compared with their committed
 # copies by sign-off, like the LEF.

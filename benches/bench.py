@@ -60,6 +60,8 @@ POLARITY = {
     "n32": ("out",      True),
     "DH":  ("by_value", False),
     "QI":  ("by_value", True),
+    "DS":  ("by_value", False),
+    "QS":  ("by_value", True),
 }
 
 
@@ -119,6 +121,7 @@ class Run:
     deck: str
     measures: list
     context: dict = field(default_factory=dict)
+    optional: tuple = ()
 
 
 def render(template: str, values: dict) -> str:
@@ -133,7 +136,7 @@ def execute(run: Run, build: Path, program: str = "ngspice") -> dict:
     folder = run_folder(run, build)
     deck = write_deck(folder, run.deck)
     try:
-        return parse_measurements(ngspice(folder, deck, program), run.measures)
+        return parse_measurements(ngspice(folder, deck, program, run.optional), run.measures, run.optional)
     except BenchError as error:
         raise BenchError(f"{run.bench} {run.cell} {run.corner.name} {run.case}: {error}") from None
 

@@ -16,7 +16,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells.table import TableError, latch_pins, read_entry  # noqa: E402
+from char import flipflop  # noqa: E402
 from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest  # noqa: E402
+from char.stimulus import NS, PF, CharError, Wave, edge, energy, folder, held_copy, pulse, ramp  # noqa: E402
 from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
                         ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
 from sim.session import Session  # noqa: E402
@@ -25,18 +27,10 @@ SETTINGS = ROOT / "char" / "settings.toml"
 TABLE    = ROOT / "cells" / "common" / "cells.toml"
 BUILD    = ROOT / "build" / "char"
 
-NS = 1e-9
-PF = 1e-12
-
-# Straight input ramps, so the 20 % to 80 % slew is 0.6 of the full ramp
-SLEW_SHARE = 0.6
-
 # Nodes of the SEH latch set by .ic for a held state
 HELD_NODES = ("pdh", "ndh", "dh", "qi", "n23", "n32", "n56", "n65")
 
-
-class CharError(Exception):
-    pass
+KINDS = ("latch", "flipflop")
 
 
 def load_settings(path: Path = SETTINGS) -> dict:
@@ -51,58 +45,13 @@ def load_cell(cell: str, path: Path = TABLE) -> dict:
         entry = read_entry(path, cell)
     except TableError as error:
         raise CharError(str(error)) from None
-    if entry.get("kind") != "latch":
+    if entry.get("kind") not in KINDS:
         raise CharError(f"{cell}: the characteriser has no plan for kind {entry.get('kind')!r}")
     return entry
 
 # ------------------------------------------------------------------------
 # Waveforms and decks
 # ------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Wave:
-    """Source that starts at a level and ramps to each level in turn.
-
-    Edge k starts at parameter NET_tK and lasts NET_rK, so one deck serves
-    every step of a session. A level is 0, 1 or the name of a parameter
-    that holds a voltage.
-    """
-    net: str
-    start: int
-    levels: tuple = ()
-
-    def pwl(self, vdd: float) -> str:
-        def volts(level):
-            return f"{{{level}}}" if isinstance(level, str) else f"{level * vdd:g}"
-
-        level = self.start
-        points = [f"0 {volts(level)}"]
-        for number, target in enumerate(self.levels):
-            begin, length = f"{self.net}_t{number}", f"{self.net}_r{number}"
-            points += [f"{{{begin}}} {volts(level)}", f"{{{begin}+{length}}} {volts(target)}"]
-            level = target
-        points.append(f"1 {volts(level)}")
-        return " ".join(points)
-
-    def defaults(self, vdd: float) -> dict:
-        values = {}
-        for number, level in enumerate(self.levels):
-            values[f"{self.net}_t{number}"] = (1 + 10 * number) * NS
-            values[f"{self.net}_r{number}"] = 1 * NS
-            if isinstance(level, str):
-                values[level] = vdd
-        return values
-
-
-def ramp(slew_ns: float) -> float:
-    return slew_ns * NS / SLEW_SHARE
-
-
-def edge(net: str, number: int, middle: float, slew_ns: float) -> dict:
-    """Parameters of edge number of net with its 50 % point at middle."""
-    length = ramp(slew_ns)
-    return {f"{net}_t{number}": middle - length / 2, f"{net}_r{number}": length}
-
 
 @dataclass
 class Bench:
@@ -169,20 +118,6 @@ class Bench:
     def window(self, slew_ns: float, load_pf: float) -> float:
         simulator = self.settings["simulator"]
         return ramp(slew_ns) + (simulator["settle"] + simulator["settle_per_pf"] * load_pf) * NS
-
-
-def folder(build: Path, cell: str, corner: Corner, name: str) -> Path:
-    return build / cell / corner.name / name
-
-
-def energy(bench: Bench, charge: float, quiet_current: float, length: float, load_pf: float = 0.0) -> float:
-    """Energy in pJ drawn from VDD beyond leakage and a charged load.
-
-    charge is the integral of i(vvdd), which is negative while the supply
-    delivers current.
-    """
-    drawn = -bench.vdd * (charge - quiet_current * length)
-    return (drawn - load_pf * PF * bench.vdd ** 2) / PF
 
 
 # ------------------------------------------------------------------------
@@ -447,24 +382,6 @@ def pulse_width(bench: Bench, build: Path, stored: int, held: dict) -> dict:
             "settled": {str(slew): delay / NS for slew, delay in settled.items()}}
 
 
-def pulse(opening: float, closing: float, slew_ns: float, vdd: float) -> dict:
-    """Clock pulse with its 50 % points at opening and closing.
-
-    A pulse narrower than the ramp is a triangle that peaks below VDD,
-    with both sides at the slope of the slew.
-    """
-    length = ramp(slew_ns)
-    width = closing - opening
-    if width <= 0:
-        raise CharError(f"pulse of width {width!r}")
-    if width >= length:
-        return {"clock_t0": opening - length / 2, "clock_r0": length, "peak": vdd,
-                "clock_t1": closing - length / 2, "clock_r1": length}
-    side = (length + width) / 2
-    return {"clock_t0": opening - length / 2, "clock_r0": side, "peak": vdd * (0.5 + width / (2 * length)),
-            "clock_t1": opening - length / 2 + side + 1e-15, "clock_r1": side}
-
-
 # ------------------------------------------------------------------------
 # Pins: capacitance and hidden energy
 # ------------------------------------------------------------------------
@@ -525,21 +442,6 @@ def passive(bench: Bench, build: Path, pin: str, level: int, held: dict | None) 
 # ------------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------------
-
-def held_copy(netlist: Path, cell: str, node: str) -> str:
-    """The cell's subcircuit with node brought out as one more port."""
-    lines = netlist.read_text().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            lines[number] = line.replace(words[1], f"{cell}_held", 1)
-            end = number
-            while end + 1 < len(lines) and lines[end + 1].startswith("+"):
-                end += 1
-            lines[end] += f" {node}"
-            return "\n".join(lines) + "\n"
-    raise CharError(f"{netlist}: no .SUBCKT {cell}")
-
 
 def leakage(bench: Bench, build: Path, held: dict) -> dict:
     """Power from every source at the DC point of each state.
@@ -618,11 +520,18 @@ def planned_steps(settings: dict) -> dict:
     }
 
 
-def check_budget(settings: dict) -> int:
-    total = sum(planned_steps(settings).values())
+def plan(settings: dict, kind: str = "latch") -> dict:
+    if kind not in KINDS:
+        raise CharError(f"the characteriser has no plan for kind {kind!r}")
+    return flipflop.planned_steps(settings) if kind == "flipflop" else planned_steps(settings)
+
+
+def check_budget(settings: dict, kind: str = "latch") -> int:
+    total = sum(plan(settings, kind).values())
     limit = settings["budget"]["steps_per_cell_corner"]
     if total > limit:
-        raise CharError(f"planned {total} steps for one cell at one corner, over the budget of {limit}")
+        raise CharError(f"planned {total} steps for one {kind} at one corner, over the budget of {limit} "
+                        f"by {total - limit}")
     return total
 
 
@@ -630,19 +539,34 @@ def check_budget(settings: dict) -> int:
 # Driver
 # ------------------------------------------------------------------------
 
-def characterise(cells: list, corner_names: list, netlists: Path, build: Path, jobs: int, echo=print) -> dict:
+def characterise(cells: list, corner_names: list, netlists: Path, build: Path, jobs: int, echo=print,
+                 over_budget: bool = False) -> dict:
+    """Reports of every cell at every corner.
+
+    A cell whose planned steps pass the budget line is refused, unless
+    over_budget is set, and then the excess is printed.
+    """
     settings = load_settings()
-    check_budget(settings)
     corners = load_corners()
     unknown = [name for name in corner_names if name not in corners]
     if unknown:
         raise CharError(f"unknown corner {', '.join(unknown)}")
-    benches = []
+    benches, flops = [], []
     for cell in cells:
         table = load_cell(cell)
         netlist = netlists / f"{cell}.spice"
         if not netlist.is_file():
-            raise CharError(f"extracted netlist {netlist} not found")
+            raise CharError(f"netlist {netlist} not found")
+        try:
+            check_budget(settings, table["kind"])
+        except CharError as error:
+            if not over_budget:
+                raise
+            echo(f"char {cell}: {error}")
+        if table["kind"] == "flipflop":
+            flipflop.check_pins(table, cell)
+            flops += [flipflop.FlipFlopBench(cell, corners[name], netlist, settings) for name in corner_names]
+            continue
         try:
             pins = latch_pins(table, TABLE, cell)
         except TableError as error:
@@ -652,10 +576,21 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
 
     # Held states first, since every held session starts from them
     settles = [(bench, data, stored) for bench in benches for data in (0, 1) for stored in (0, 1)]
-    settled = run_pool(lambda item: settle(item[0], build, item[1], item[2]), settles, jobs)
-    held = {}
-    for (bench, data, stored), nodes in zip(settles, settled):
-        held[(bench.cell, bench.corner.name, data, stored)] = nodes
+    settles += [(bench, state) for bench in flops for state in flipflop.held_states()]
+
+    def write(item):
+        if isinstance(item[0], flipflop.FlipFlopBench):
+            return flipflop.settle(item[0], build, item[1])
+        return settle(item[0], build, item[1], item[2])
+
+    settled = run_pool(write, settles, jobs)
+    held, flop_held = {}, {}
+    for item, nodes in zip(settles, settled):
+        bench = item[0]
+        if isinstance(bench, flipflop.FlipFlopBench):
+            flop_held.setdefault((bench.cell, bench.corner.name), {})[item[1]] = nodes
+        else:
+            held[(bench.cell, bench.corner.name, item[1], item[2])] = nodes
 
     # Sessions
     work = []
@@ -678,27 +613,42 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
             (bench, "leakage", lambda b=bench: leakage(b, build, {(d, s): held[(b.cell, b.corner.name, d, s)]
                                                                   for d in (0, 1) for s in (0, 1)})),
         ]
+    work = [(bench, name, (), lambda parts, job=job: job()) for bench, name, job in work]
+    for bench in flops:
+        states = flop_held[(bench.cell, bench.corner.name)]
+        work += [(bench, name, needs, job) for name, needs, job in flipflop.jobs(bench, build, states)]
+
+    figures = {}
 
     def perform(item):
-        bench, name, job = item
+        bench, name, _, job = item
         started = time.monotonic()
-        result = job()
+        result = job(figures.get((bench.cell, bench.corner.name), {}))
         echo(f"char {bench.cell} {bench.corner.name} {name}: {result['steps']} steps, {time.monotonic() - started:.1f} s")
         return result
 
-    results = run_pool(perform, work, jobs)
-    figures = {}
-    for (bench, name, _), result in zip(work, results):
-        figures.setdefault((bench.cell, bench.corner.name), {})[name] = result
+    # Each round runs the sessions whose inputs are done
+    while work:
+        ready = [item for item in work if all(need in figures.get((item[0].cell, item[0].corner.name), {})
+                                              for need in item[2])]
+        if not ready:
+            raise CharError(f"sessions {', '.join(item[1] for item in work)} wait for results that no session makes")
+        for (bench, name, _, _), result in zip(ready, run_pool(perform, ready, jobs)):
+            figures.setdefault((bench.cell, bench.corner.name), {})[name] = result
+        work = [item for item in work if not any(item is done for done in ready)]
     reports = {}
-    for bench in benches:
+    for bench in benches + flops:
         parts = figures[(bench.cell, bench.corner.name)]
-        parts["settle"] = {"steps": 4}
+        kind = "flipflop" if bench in flops else "latch"
+        parts["settle"] = {"steps": len(flipflop.held_states()) if kind == "flipflop" else 4}
         steps = sum(part["steps"] for part in parts.values())
-        planned = sum(planned_steps(settings).values())
+        planned = sum(plan(settings, kind).values())
         if steps > planned:
             raise CharError(f"{bench.cell} {bench.corner.name}: {steps} steps run against {planned} planned")
-        reports[(bench.cell, bench.corner.name)] = assemble(bench, parts, steps)
+        if kind == "flipflop":
+            reports[(bench.cell, bench.corner.name)] = flipflop.assemble(bench, parts, steps, relative)
+        else:
+            reports[(bench.cell, bench.corner.name)] = assemble(bench, parts, steps)
     return reports
 
 
@@ -743,7 +693,7 @@ def assemble(bench: Bench, parts: dict, steps: int) -> dict:
         "cell": bench.cell,
         "corner": {"name": bench.corner.name, "process": bench.corner.section.removeprefix("mos_"),
                    "vdd": bench.vdd, "temp": bench.corner.temp},
-        "netlist": str(bench.netlist.relative_to(ROOT) if bench.netlist.is_relative_to(ROOT) else bench.netlist),
+        "netlist": relative(bench.netlist),
         "steps": steps,
         "index": index,
         "leakage": leakage_rows,
@@ -760,18 +710,26 @@ def assemble(bench: Bench, parts: dict, steps: int) -> dict:
     }
 
 
+def relative(path: Path) -> str:
+    return str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Characterise cells on their extracted netlists.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", help="corner name (repeatable), default tt and ss")
-    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of CELL.spice, default build/extracted")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--jobs", type=int, default=pool_size())
+    parser.add_argument("--over-budget", action="store_true",
+                        help="run a cell whose planned steps pass the budget line, and print by how much")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
-        reports = characterise(args.cells, args.corner or ["tt", "ss"], args.netlists, args.build, args.jobs)
+        reports = characterise(args.cells, args.corner or ["tt", "ss"], args.netlists.resolve(), args.build, args.jobs,
+                               over_budget=args.over_budget)
     except (CharError, SimError, SearchError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2

@@ -14,8 +14,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells.table import SUPPLY_USES, TableError, read_entry  # noqa: E402
-from char.verilog import (Latch, WriterError, check_units, find_cell,  # noqa: E402
-                          numbers, read_latch, read_liberty, write_atomic)
+from char.verilog import (CONSTRAINT_KINDS, FLIPFLOP_LEGAL, Latch, WriterError, check_units,  # noqa: E402
+                          find_cell, flipflop_delays, input_pins, mux_roles, numbers, read_flipflop,
+                          read_flipflop_arcs, read_function, read_latch, read_legal, read_liberty, table_entry,
+                          write_atomic)
 from char.verilog import read_table as read_cell_table  # noqa: E402
 
 GENERATOR  = "char/datasheet.py"
@@ -37,6 +39,24 @@ CONSTRAINTS      = ("setup_falling", "hold_falling")
 WIDTH_LEVELS     = {"rise_constraint": "high", "fall_constraint": "low"}
 READINGS         = {"point": "at the grid point", "largest": "largest in the table"}
 SUPPLIES         = {"power": "Power supply", "ground": "Ground"}
+
+# The cell table has no pin descriptions yet, so a flip-flop takes these
+# unless its entry gives a description table of its own.
+FLIPFLOP_PINS = {
+    "CK":      "Clock, active on the rising edge",
+    "D":       "Functional data",
+    "SE":      "Scan enable, high selects the scan inputs",
+    "SEB":     "Complement of SE",
+    "SCI_PDH": "Scan data into the PDH side of the master",
+    "SCI_NDH": "Scan data into the NDH side of the master",
+    "CNF":     "High splits the slave so that Q holds while the scan state shifts",
+    "Q":       "Data output",
+    "SCO_PDH": "Buffered copy of the slave's PDH node",
+    "SCO_NDH": "Buffered copy of the slave's NDH node",
+}
+CONSTRAINT_NAMES = {"setup_rising": "Setup of {pin}", "hold_rising": "Hold of {pin}",
+                    "setup_falling": "Setup of {pin} to falling {clock}",
+                    "hold_falling": "Hold of {pin} to falling {clock}"}
 
 DatasheetError = WriterError
 
@@ -196,6 +216,134 @@ def read_figures(path, name):
     # Input capacitance
     for pin in cell.children("pin"):
         if pin.simple.get("direction") == "input":
+            if "capacitance" not in pin.simple:
+                raise DatasheetError(f"{path}:{pin.line}: input {pin.args[0]} of {name} has no capacitance")
+            figures.capacitance[pin.args[0]] = number(pin.simple["capacitance"], f"{path}:{pin.line}")
+
+    # Leakage
+    leakage = cell.simple.get("cell_leakage_power")
+    if leakage is None:
+        raise DatasheetError(f"{path}:{cell.line}: {name} has no cell_leakage_power")
+    figures.leakage = number(leakage, f"{path}:{cell.line}") * leakage_scale(library, path)
+    return figures
+
+
+# ------------------------------------------------------------------------
+# Flip-flop in Liberty
+# ------------------------------------------------------------------------
+@dataclass
+class Clocked:
+    roles: dict
+    next_state: str
+    flipflop: object = None
+    leakage: float = 0.0
+    capacitance: dict = field(default_factory=dict)
+    times: dict = field(default_factory=dict)
+
+
+def plain_timing(cell, pin, related, kind, name, path):
+    """The one timing group of an arc without a when condition, or None.
+
+    The kit gives some arcs twice, once under a condition such as SCE and
+    once without, with the same tables, so the conditional ones are left
+    out.
+    """
+    group = cell.child("pin", pin)
+    if group is None:
+        raise DatasheetError(f"{path}: {name} has no pin {pin}")
+    found = [timing for timing in group.children("timing")
+             if timing.simple.get("related_pin") == related
+             and timing.simple.get("timing_type", "combinational") == kind and "when" not in timing.simple]
+    if len(found) > 1:
+        raise DatasheetError(f"{path}:{found[1].line}: {name} has the {kind} arc from {related} to {pin} "
+                             f"{len(found)} times without a condition")
+    return found[0] if found else None
+
+
+def read_clocked(library, path, name, ours):
+    """Delays, constraints, leakage and input capacitance of a flip-flop in one Liberty file.
+
+    Our own cell is read as strictly as the Verilog writer reads it. A kit
+    cell is read only for its clock, its next state and the output of
+    that state.
+    """
+    check_units(library, path)
+    cell = find_cell(library, name, path)
+    flops = cell.children("ff")
+    if len(flops) != 1:
+        raise DatasheetError(f"{path}: {name} has {len(flops)} ff groups, and the page reads flip-flops with one")
+    flop = flops[0]
+    where = f"{path}:{flop.line}"
+    flipflop = None
+    if ours:
+        flipflop = read_flipflop(cell, name, path)
+        read_flipflop_arcs(library, cell, flipflop, name, path)
+    clock = flop.simple.get("clocked_on", "")
+    if clock not in input_pins(cell):
+        raise DatasheetError(f"{where}: the ff of {name} needs an input pin as clocked_on, found {clock!r}")
+    next_text = flop.simple.get("next_state", "")
+    roles = mux_roles(read_function(next_text, f"{where}: next_state of {name}"))
+    if roles is None:
+        raise DatasheetError(f"{where}: next_state of {name} ({next_text}) is neither one pin nor a two-way "
+                             f"scan multiplexer, so the page cannot match its pins with the kit's")
+    roles["clock"] = clock
+
+    # Timed output
+    if ours:
+        delays = sorted(flipflop_delays(flipflop))
+        roles["output"] = next(pin for pin, state in flipflop.outputs if state == "L")
+    else:
+        state = flop.args[0] if flop.args else ""
+        outputs = [pin.args[0] for pin in cell.children("pin")
+                   if pin.simple.get("direction") == "output" and pin.simple.get("function") == state]
+        if not outputs:
+            raise DatasheetError(f"{path}: {name} has no output whose function is {state!r}")
+        roles["output"] = outputs[0]
+        delays = [(outputs[0], clock, "rising_edge")]
+    figures = Clocked(roles, next_text, flipflop)
+
+    # Delays
+    for output, related, kind in delays:
+        arc = f"the {kind} arc from {related} to {output} of {name}"
+        timing = plain_timing(cell, output, related, kind, name, path)
+        if timing is None:
+            raise DatasheetError(f"{path}: {name} has no {kind} arc from {related} to {output}")
+        for edge in DELAY_EDGES:
+            table = read_lookup(library, timing, edge, arc, path)
+            for load in LOADS:
+                point = {"input_net_transition": DELAY_SLEW, "total_output_net_capacitance": load}
+                figures.times[("delay", output, related, edge, load)] = table.at(point)
+
+    # Setup and hold
+    point = {"constrained_pin_transition": DATA_SLEW, "related_pin_transition": ENABLE_SLEW}
+    constrained = sorted(input_pins(cell) - {clock}) if ours else \
+        [roles[role] for role in ("data", "select", "scan") if role in roles]
+    for pin in constrained:
+        for kind in CONSTRAINT_KINDS:
+            timing = plain_timing(cell, pin, clock, kind, name, path)
+            if timing is None:
+                continue
+            arc = f"the {kind} arc from {clock} to {pin} of {name}"
+            for edge in CONSTRAINT_EDGES:
+                if not timing.children(edge):
+                    continue
+                table = read_lookup(library, timing, edge, arc, path)
+                figures.times[(kind, pin, edge, "point")] = table.at(point)
+                figures.times[(kind, pin, edge, "largest")] = table.largest()
+
+    # Pulse width of the clock, whose slew stands on both axes
+    width = {"constrained_pin_transition": ENABLE_SLEW, "related_pin_transition": ENABLE_SLEW}
+    timing = plain_timing(cell, clock, clock, "min_pulse_width", name, path)
+    for edge in CONSTRAINT_EDGES:
+        if timing is None or not timing.children(edge):
+            continue
+        table = read_lookup(library, timing, edge, f"the min_pulse_width arc of {clock} of {name}", path)
+        figures.times[("min_pulse_width", clock, edge, "point")] = table.at(width)
+        figures.times[("min_pulse_width", clock, edge, "largest")] = table.largest()
+
+    # Input capacitance
+    for pin in cell.children("pin"):
+        if ours and pin.simple.get("direction") == "input":
             if "capacitance" not in pin.simple:
                 raise DatasheetError(f"{path}:{pin.line}: input {pin.args[0]} of {name} has no capacitance")
             figures.capacitance[pin.args[0]] = number(pin.simple["capacitance"], f"{path}:{pin.line}")
@@ -379,6 +527,176 @@ def page_text(ours, kit, corners, function, pins, sources):
 
 
 # ------------------------------------------------------------------------
+# Flip-flop page
+# ------------------------------------------------------------------------
+def kit_key(key, ours, kit):
+    """key of one of our figures as it stands in a kit cell, or None when the kit has no such pin."""
+    pins = {pin: role for role, pin in ours.roles.items()}
+    positions = (1, 2) if key[0] == "delay" else (1,)
+    translated = list(key)
+    for position in positions:
+        role = pins.get(key[position])
+        if role not in kit.roles:
+            return None
+        translated[position] = kit.roles[role]
+    return tuple(translated)
+
+
+def clocked_row(cells, corners, key):
+    row = []
+    ours = cells[0].figures[corners[0]]
+    for cell in cells:
+        for corner in corners:
+            figures = cell.figures[corner]
+            found = key if cell is cells[0] else kit_key(key, ours, figures)
+            value = None if found is None else figures.times.get(found)
+            row.append("none" if value is None else shown(value * PS_PER_NS, 1))
+    return row
+
+
+def flipflop_page(ours, kits, corners, function, legal, pins, sources, scanhold):
+    first = ours.figures[corners[0]]
+    flipflop, roles = first.flipflop, first.roles
+    clock, enable = flipflop.clock, flipflop.enable
+    cells = (ours, *kits)
+    columns = [f"{cell.name} {corner} (ps)" for cell in cells for corner in corners]
+    order = [pin for pin, _, _ in pins]
+    states = dict(flipflop.outputs)
+    open_level, shut_level, release = ("low", "high", "falls") if flipflop.enable_low else ("high", "low", "rises")
+
+    # Kit pins that stand in for ours
+    stand_in = []
+    for cell in kits:
+        for role, pin in cell.figures[corners[0]].roles.items():
+            if role in roles and pin != roles[role] and (pin, roles[role]) not in stand_in:
+                stand_in.append((pin, roles[role]))
+    kit_names = listing([cell.name for cell in kits])
+    intro = f"Each figure below stands beside the same figure of the kit's {kit_names}"
+    if stand_in:
+        intro += (f", whose {listing([pin for pin, _ in stand_in])} take the rows of "
+                  f"{listing([pin for _, pin in stand_in])}")
+
+    # Function
+    takes = f"takes S while {enable} is {open_level}"
+    if "select" in roles:
+        events = [[f"{clock} rises, {roles['select']} low", roles["data"], takes],
+                  [f"{clock} rises, {roles['select']} high", roles["scan"], takes]]
+    else:
+        events = [[f"{clock} rises", roles["data"], takes]]
+    events += [[f"{enable} {shut_level}", f"shifts on each rising {clock}", "holds"],
+               [f"{enable} {release}", "unchanged", "takes S without a clock edge"]]
+    followers = {state: [pin for pin in order if states.get(pin) == state] for state in ("S", "L")}
+    header = [f"{state} ({', '.join(followers[state])})" if followers[state] else state for state in ("S", "L")]
+    function_rows = [["Event", *header], *events]
+
+    # Pins
+    capacitance = first.capacitance
+    pin_rows = [["Pin", "Direction", "Description", f"Capacitance at {corners[0]} (fF)"]]
+    for pin, direction, description in pins:
+        load = shown(capacitance[pin] * FF_PER_PF, 2) if pin in capacitance else ""
+        pin_rows.append([pin, direction, description, load])
+
+    # Sizes
+    size_rows = [["Cell", "Width (um)", "Height (um)", "Area (um2)"]]
+    for cell in cells:
+        width, height = cell.size
+        size_rows.append([cell.name, shown(width, 3), shown(height, 3), shown(width * height, 2)])
+
+    # Delays
+    arcs = [(output, clock, "rising_edge") for output in order if output in states]
+    arcs += [(output, enable, flipflop.release) for output in followers["L"]]
+    delay_rows = [["Arc", "Output edge", "Load (fF)"] + columns]
+    for output, related, _ in arcs:
+        for edge in DELAY_EDGES:
+            for load in LOADS:
+                delay_rows.append([f"{related} to {output}", edge.split("_")[1], shown(load * FF_PER_PF, 1)]
+                                  + clocked_row(cells, corners, ("delay", output, related, edge, load)))
+
+    # Constraints
+    keys = [(kind, pin, edge, reading) for pin in order for kind in CONSTRAINT_KINDS
+            for edge in CONSTRAINT_EDGES for reading in READINGS]
+    keys += [("min_pulse_width", clock, edge, reading) for edge in CONSTRAINT_EDGES for reading in READINGS]
+    present = [key for key in keys if any(key in figures.times for figures in ours.figures.values())
+               or any(kit_key(key, ours.figures[corner], cell.figures[corner]) in cell.figures[corner].times
+                      for cell in kits for corner in corners)]
+    constraint_rows = [["Constraint", "Edge", "Reading"] + columns]
+    for key in present:
+        kind, pin, edge, reading = key
+        if kind == "min_pulse_width":
+            name, level = f"Pulse width of {pin}", f"{pin} {WIDTH_LEVELS[edge]}"
+        else:
+            name, level = CONSTRAINT_NAMES[kind].format(pin=pin, clock=clock), f"{pin} {edge.split('_')[0]}"
+        constraint_rows.append([name, level, READINGS[reading]] + clocked_row(cells, corners, key))
+
+    # Leakage
+    leakage_rows = [["Cell"] + [f"{corner} (pW)" for corner in corners]]
+    for cell in cells:
+        leakage_rows.append([cell.name] + [shown(cell.figures[corner].leakage, 1) for corner in corners])
+
+    # Scan hold
+    microseconds, run = scanhold
+    scanhold_rows = [["Cell", "Scan-hold time (us)", "Run"], [ours.name, shown(microseconds, 3), run]]
+
+    # Sources
+    our_libs = listing([f"{path} ({corner})" for corner, path in sources["ours"]])
+    kit_libs = listing([path for _, path in sources["kit"]])
+
+    lines = [
+        f".. Generated by {GENERATOR}. Do not edit this page, since the next run",
+        "   writes it again from the files named in Section 8.",
+        "",
+        *title(f"{ours.name} datasheet", "=", over=True),
+        f'The cell table gives {ours.name} the function "{function}". Its Liberty models the scan state S '
+        f'as a flip-flop on the rising edge of {clock} with next state "{first.next_state}", and the held '
+        f"bit L as a latch that takes S while {enable} is {open_level}. {intro}.",
+        "",
+        *title("1 Function", "="),
+        "The table below gives the state after each event. The outputs named in the header follow S and L.",
+        "",
+        *list_table((30, 30, 40), function_rows),
+        f'The inputs are legal while "{legal}" holds. The Verilog model stores X on a rising {clock} '
+        f"while the rule is broken and drives X on every output until it holds again.",
+        "",
+        *title("2 Pins", "="),
+        f"The pins of {ours.name} are listed below with the capacitance of each input at {corners[0]}.",
+        "",
+        *list_table((8, 10, 50, 20), pin_rows),
+        *title("3 Size", "="),
+        "Width and height are the SIZE of each cell in its LEF, and the area is their product.",
+        "",
+        *list_table((30, 20, 20, 20), size_rows),
+        *title("4 Delays", "="),
+        f"Delays are read at an input slew of {shown(DELAY_SLEW * PS_PER_NS, 1)} ps and at loads "
+        f"of {listing([shown(load * FF_PER_PF, 1) + ' fF' for load in LOADS])}, which are grid points "
+        f"of every cell's tables.",
+        "",
+        *list_table([12, 8, 8] + [10] * len(columns), delay_rows),
+        *title("5 Timing constraints", "="),
+        f"Setup and hold of each input and the pulse width of {clock} are read at a slew of "
+        f"{shown(DATA_SLEW * PS_PER_NS, 1)} ps on the constrained pin and of {shown(ENABLE_SLEW * PS_PER_NS, 1)} ps "
+        f"on {clock}, and each is also given as the largest value of its table, which is the one a timer may use.",
+        "",
+        *list_table([14, 10, 14] + [10] * len(columns), constraint_rows),
+        *title("6 Leakage", "="),
+        "Leakage is the cell_leakage_power of each cell in its Liberty.",
+        "",
+        *list_table([30] + [20] * len(corners), leakage_rows),
+        *title("7 Scan hold", "="),
+        f"With {enable} {shut_level}, L and {listing(followers['L'])} hold while S shifts. The scan-hold time "
+        f"is how long {enable} can stay {shut_level} with the clock stopped and S opposite to L before PDH, "
+        f"NDH, DH or Q moves 20 % of VDD toward the opposite level. It is reported and is not a limit. The "
+        "table names the run that measured it.",
+        "",
+        *list_table((20, 20, 60), scanhold_rows),
+        *title("8 Sources", "="),
+        f"The figures of {ours.name} come from Liberty file {our_libs}, {OUR_RUN}. Its function and pins "
+        f"come from {sources['table']} and its size from {sources['lef']}. The figures of {kit_names} come "
+        f"from the kit's Liberty {kit_libs} and its LEF {sources['kit_lef']}.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------
 def table_pins(path, cell, signals, latch, capacitance, lib):
@@ -406,6 +724,71 @@ def table_pins(path, cell, signals, latch, capacitance, lib):
     return pins
 
 
+def flipflop_pins(path, cell, signals):
+    """[(pin, direction, description)] of a flip-flop in the order of the cell table."""
+    entry = table_entry(path, cell)
+    descriptions = entry.get("description", FLIPFLOP_PINS)
+    where = f"[{cell}] in {path}" if "description" in entry else "the flip-flops' pin descriptions"
+    if not isinstance(descriptions, dict):
+        raise DatasheetError(f"{where}: description must be a table keyed by pin")
+    directions = dict(signals)
+
+    pins = []
+    for pin in entry["pins"]:
+        use = entry["use"][pin]
+        if use in SUPPLY_USES:
+            pins.append((pin, entry["direction"][pin], SUPPLIES[use]))
+            continue
+        description = descriptions.get(pin)
+        if not isinstance(description, str) or not description:
+            raise DatasheetError(f"{where}: pin {pin} of {cell} has no description for the page")
+        pins.append((pin, directions[pin], description))
+    return pins
+
+
+def flipflop_datasheet(args, corners, function, signals, library):
+    if args.scanhold_us is None or not args.scanhold_run:
+        raise DatasheetError(f"{args.cell} is a flip-flop, and its page needs --scanhold-us and --scanhold-run "
+                             f"for the scan-hold time and the run that measured it")
+    if len(set(args.kit_cell)) != len(args.kit_cell):
+        raise DatasheetError(f"--kit-cell names a cell twice ({', '.join(args.kit_cell)})")
+
+    # Our cell
+    our_figures = {corner: read_clocked(library(path), path, args.cell, True) for corner, path in args.lib}
+    first = our_figures[corners[0]]
+    for corner, path in args.lib[1:]:
+        if our_figures[corner].flipflop != first.flipflop:
+            raise DatasheetError(f"{path}: {args.cell} differs in function from {args.lib[0][1]}")
+    cell = find_cell(library(args.lib[0][1]), args.cell, args.lib[0][1])
+    found = sorted((pin.args[0], pin.simple.get("direction", "")) for pin in cell.children("pin"))
+    if found != sorted(signals):
+        raise DatasheetError(f"{args.lib[0][1]}: the pins of {args.cell} ({', '.join(' '.join(pin) for pin in found)}) "
+                             f"are not the signal pins of {args.table} "
+                             f"({', '.join(' '.join(pin) for pin in signals)})")
+    ours = Cell(args.cell, read_size(args.lef, args.cell), our_figures)
+
+    # Kit cells
+    kit_paths = dict(args.kit_lib)
+    kits = []
+    for name in args.kit_cell:
+        figures = {corner: read_clocked(library(kit_paths[corner]), kit_paths[corner], name, False)
+                   for corner in corners}
+        kits.append(Cell(name, read_size(args.kit_lef, name), figures))
+
+    # The rule is checked as the Verilog writer reads it and shown as written.
+    read_legal(args.table, args.cell, [pin for pin, direction in signals if direction == "input"])
+    legal = table_entry(args.table, args.cell).get("legal", FLIPFLOP_LEGAL)
+    sources = {
+        "ours":    [(corner, shown_path(path)) for corner, path in args.lib],
+        "kit":     [(corner, Path(kit_paths[corner]).stem) for corner in corners],
+        "table":   shown_path(args.table),
+        "lef":     shown_path(args.lef),
+        "kit_lef": Path(args.kit_lef).name,
+    }
+    pins = flipflop_pins(args.table, args.cell, signals)
+    return flipflop_page(ours, kits, corners, function, legal, pins, sources, (args.scanhold_us, args.scanhold_run))
+
+
 def datasheet(args):
     corners = [corner for corner, _ in args.lib]
     for option, libs in (("--lib", args.lib), ("--kit-lib", args.kit_lib)):
@@ -417,11 +800,29 @@ def datasheet(args):
                              f"are not those of the cell ({', '.join(corners)})")
 
     function, signals = read_cell_table(args.table, args.cell)
+
+    # Each file is read once, since a kit library takes half a second.
+    libraries = {}
+
+    def library(path):
+        if path not in libraries:
+            libraries[path] = read_liberty(path)
+        return libraries[path]
+
+    if find_cell(library(args.lib[0][1]), args.cell, args.lib[0][1]).children("ff"):
+        return flipflop_datasheet(args, corners, function, signals, library)
+    if len(args.kit_cell) != 1:
+        raise DatasheetError(f"{args.cell} is a latch, and its page stands beside one kit cell, "
+                             f"not {len(args.kit_cell)}")
+    if args.scanhold_us is not None or args.scanhold_run is not None:
+        raise DatasheetError(f"{args.cell} is a latch, and the scan-hold time belongs to flip-flops")
+
+    kit_cell = args.kit_cell[0]
     kit_paths = dict(args.kit_lib)
     our_figures = {corner: read_figures(path, args.cell) for corner, path in args.lib}
-    kit_figures = {corner: read_figures(kit_paths[corner], args.kit_cell) for corner in corners}
+    kit_figures = {corner: read_figures(kit_paths[corner], kit_cell) for corner in corners}
     ours = Cell(args.cell, read_size(args.lef, args.cell), our_figures)
-    kit = Cell(args.kit_cell, read_size(args.kit_lef, args.kit_cell), kit_figures)
+    kit = Cell(kit_cell, read_size(args.kit_lef, kit_cell), kit_figures)
 
     first = our_figures[corners[0]]
     pins = table_pins(args.table, args.cell, signals, first.latch, first.capacitance, args.lib[0][1])
@@ -446,6 +847,16 @@ def corner_file(text):
     return corner, path
 
 
+def scanhold_time(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of microseconds") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of microseconds")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet of a cell beside a kit cell.")
     parser.add_argument("--cell", required=True, help="name of the cell")
@@ -453,10 +864,14 @@ def main(argv=None):
     parser.add_argument("--lib", type=corner_file, action="append", required=True,
                         help="CORNER=FILE, Liberty of the cell at one corner, the first giving the capacitance")
     parser.add_argument("--lef", required=True, help="LEF of the cell")
-    parser.add_argument("--kit-cell", required=True, help="kit cell to set beside it")
+    parser.add_argument("--kit-cell", action="append", required=True,
+                        help="kit cell to set beside it; a flip-flop may stand beside several")
     parser.add_argument("--kit-lib", type=corner_file, action="append", required=True,
                         help="CORNER=FILE, the kit's Liberty at each corner of --lib")
     parser.add_argument("--kit-lef", required=True, help="the kit's LEF holding the kit cell")
+    parser.add_argument("--scanhold-us", type=scanhold_time,
+                        help="scan-hold time of a flip-flop in us, as its bench reports it")
+    parser.add_argument("--scanhold-run", help="the run that measured the scan-hold time, as the page names it")
     parser.add_argument("--out", required=True, help="page to write")
     args = parser.parse_args(argv)
 

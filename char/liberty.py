@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
 from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
+KINDS         = ("latch", "flipflop")
 
 
 class LibertyError(Exception):
@@ -109,8 +110,12 @@ TEMPLATES = {
     "passive":    ("power_lut_template", "passive_energy_7", ("input_transition_time",)),
 }
 
+# Written only into a library that holds a flip-flop, so that a library
+# of latches keeps its text
+PAIR_TEMPLATE = ("lu_table_template", "constraint_2x2", ("constrained_pin_transition", "related_pin_transition"))
 
-def header(writer: Writer, name: str, corner: dict, index: dict) -> None:
+
+def header(writer: Writer, name: str, corner: dict, index: dict, pairs: bool = False) -> None:
     writer.open(f"library ({name})")
     writer.attribute("comment", "Characterised by char/characterise.py on the netlists of signoff extract", True)
     writer.attribute("delay_model", "table_lookup")
@@ -147,7 +152,11 @@ def header(writer: Writer, name: str, corner: dict, index: dict) -> None:
     indices = {"delay": [index["slew"], index["load"]], "energy": [index["slew"], index["load"]],
                "constraint": [index["constraint_slew"], index["constraint_slew"]],
                "width": [index["constraint_slew"]], "passive": [index["slew"]]}
-    for key, (group, template, variables) in TEMPLATES.items():
+    templates = dict(TEMPLATES)
+    if pairs:
+        templates["pair"] = PAIR_TEMPLATE
+        indices["pair"] = [index["pair_slew"], index["pair_slew"]]
+    for key, (group, template, variables) in templates.items():
         writer.open(f"{group} ({template})")
         for position, variable in enumerate(variables, 1):
             writer.attribute(f"variable_{position}", variable)
@@ -252,6 +261,112 @@ def latch_cell(writer: Writer, report: dict, area: float, pins: dict) -> None:
 
 
 # ------------------------------------------------------------------------
+# Flip-flop
+# ------------------------------------------------------------------------
+
+# Every flip-flop has these pins, S in the ff and L in the latch
+CLOCK, DATA, SELECT, SELECT_BAR, SCAN_P, SCAN_N, SPLIT = "CK", "D", "SE", "SEB", "SCI_PDH", "SCI_NDH", "CNF"
+OUTPUT, SCAN_OUTPUTS = "Q", ("SCO_PDH", "SCO_NDH")
+FLIPFLOP_INPUTS = (CLOCK, DATA, SELECT, SELECT_BAR, SCAN_P, SCAN_N, SPLIT)
+NEXT_STATE      = f"({SELECT} & {SCAN_P}) | (!{SELECT} & {DATA})"
+NEXTSTATE_TYPES = {DATA: "data", SELECT: "scan_enable", SCAN_P: "scan_in"}
+
+
+def constraint_pair(writer: Writer, template: str, indices: list, related: str, kinds: dict) -> None:
+    """Setup and hold groups of one pin, with the edges that the results hold."""
+    for kind in ("setup", "hold"):
+        tables = kinds[kind]
+        if not tables:
+            raise LibertyError(f"no {kind} tables against {related}")
+        writer.open("timing ()")
+        writer.attribute("related_pin", related, True)
+        writer.attribute("timing_type", f"{kind}_rising")
+        for edge in ("rise", "fall"):
+            if f"{edge}_constraint" in tables:
+                writer.table(f"{edge}_constraint", template, indices, tables[f"{edge}_constraint"])
+        writer.close()
+
+
+def delay_arc(writer: Writer, index: dict, related: str, kind: str, tables: dict) -> None:
+    writer.open("timing ()")
+    writer.attribute("related_pin", related, True)
+    writer.attribute("timing_sense", "non_unate")
+    writer.attribute("timing_type", kind)
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        writer.table(key, TEMPLATES["delay"][1], [index["slew"], index["load"]], tables[key])
+    writer.close()
+
+
+def flipflop_cell(writer: Writer, report: dict, area: float) -> None:
+    """An ff group for S and a latch group for L, which follows S while CNF is low."""
+    index = report["index"]
+    pins, constraints = report["pins"], report["constraints"]
+    data_grid = [index["constraint_slew"], index["constraint_slew"]]
+    pair_grid = [index["pair_slew"], index["pair_slew"]]
+    writer.open(f"cell ({report['cell']})")
+    writer.attribute("area", number(area))
+    writer.attribute("cell_leakage_power", number(report["cell_leakage_power"]))
+    for state in report["leakage"]:
+        writer.open("leakage_power ()")
+        writer.attribute("value", number(state["power"]))
+        writer.attribute("when", "&".join(f"{'' if level else '!'}{pin}" for pin, level in state["levels"].items()), True)
+        writer.close()
+
+    # Clock
+    input_pin(writer, CLOCK, pins[CLOCK], index["slew"][-1], clock=True)
+    writer.open("timing ()")
+    writer.attribute("related_pin", CLOCK, True)
+    writer.attribute("timing_type", "min_pulse_width")
+    writer.table("rise_constraint", TEMPLATES["width"][1], [index["constraint_slew"]], report["pulse"]["high"])
+    writer.table("fall_constraint", TEMPLATES["width"][1], [index["constraint_slew"]], report["pulse"]["low"])
+    writer.close()
+    hidden_power(writer, index, report["hidden_power"][CLOCK], None)
+    writer.close()
+
+    # Data, scan and split inputs
+    for pin in FLIPFLOP_INPUTS[1:]:
+        input_pin(writer, pin, pins[pin], index["slew"][-1])
+        if pin in NEXTSTATE_TYPES:
+            writer.attribute("nextstate_type", NEXTSTATE_TYPES[pin])
+        grid = data_grid if pin == DATA else pair_grid
+        template = TEMPLATES["constraint"][1] if pin == DATA else PAIR_TEMPLATE[1]
+        constraint_pair(writer, template, grid, CLOCK, constraints[pin])
+        if pin == DATA:
+            hidden_power(writer, index, report["hidden_power"][DATA], f"!{CLOCK}&!{SELECT}")
+        writer.close()
+
+    # Outputs
+    for pin in (OUTPUT,) + SCAN_OUTPUTS:
+        writer.open(f"pin ({pin})")
+        writer.attribute("direction", "output")
+        writer.attribute("function", "IL" if pin == OUTPUT else "IQ", True)
+        writer.attribute("min_capacitance", number(index["load"][0]))
+        writer.attribute("max_capacitance", number(index["load"][-1]))
+        arcs = [(CLOCK, "rising_edge")] + ([(SPLIT, "falling_edge")] if pin == OUTPUT else [])
+        for related, kind in arcs:
+            delay_arc(writer, index, related, kind, report["arcs"][related][pin])
+        for related, _ in arcs:
+            tables = report["arcs"][related][pin]
+            if "rise_power" in tables:
+                writer.open("internal_power ()")
+                writer.attribute("related_pin", related, True)
+                for key in ("rise_power", "fall_power"):
+                    writer.table(key, TEMPLATES["energy"][1], [index["slew"], index["load"]], tables[key])
+                writer.close()
+        writer.close()
+
+    writer.open("ff (IQ,IQN)")
+    writer.attribute("clocked_on", CLOCK, True)
+    writer.attribute("next_state", NEXT_STATE, True)
+    writer.close()
+    writer.open("latch (IL,ILN)")
+    writer.attribute("data_in", "IQ", True)
+    writer.attribute("enable", f"!{SPLIT}", True)
+    writer.close()
+    writer.close()
+
+
+# ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
 
@@ -264,7 +379,16 @@ def load_report(path: Path) -> dict:
         raise LibertyError(f"{path}: {error}") from None
 
 
-def write_library(cells: list, corner_name: str, results: Path, lef: Path, table: Path) -> tuple:
+def cell_area(lef: Path, cell: str, areas: dict) -> float:
+    """Area from the cell's LEF, or as given for a cell that is not drawn yet."""
+    if cell in areas:
+        if (lef / f"{cell}.lef").is_file():
+            raise LibertyError(f"{cell} has a LEF in {lef}, so its area cannot be given")
+        return areas[cell]
+    return lef_area(lef / f"{cell}.lef", cell)
+
+
+def write_library(cells: list, corner_name: str, results: Path, lef: Path, table: Path, areas: dict | None = None) -> tuple:
     reports = [load_report(results / f"{cell}.{corner_name}.json") for cell in cells]
     corners = {json.dumps(report["corner"], sort_keys=True) for report in reports}
     indices = {json.dumps(report["index"], sort_keys=True) for report in reports}
@@ -272,6 +396,17 @@ def write_library(cells: list, corner_name: str, results: Path, lef: Path, table
         raise LibertyError(f"results of {', '.join(cells)} at {corner_name} differ in corner or index")
     corner, index = reports[0]["corner"], reports[0]["index"]
     name = library_name(corner, corner["process"])
+    kinds = {}
+    for cell in cells:
+        try:
+            kinds[cell] = read_entry(table, cell).get("kind")
+        except TableError as error:
+            raise LibertyError(str(error)) from None
+        if kinds[cell] not in KINDS:
+            raise LibertyError(f"{cell}: no Liberty writer for kind {kinds[cell]!r}")
+    for cell, report in zip(cells, reports):
+        if kinds[cell] == "flipflop" and report.get("kind") != "flipflop":
+            raise LibertyError(f"results for {cell} are not those of a flip-flop")
 
     writer = Writer()
     writer.line("/*")
@@ -279,18 +414,19 @@ def write_library(cells: list, corner_name: str, results: Path, lef: Path, table
     writer.line(" Generated by char/liberty.py from the results of char/characterise.py; do not edit.")
     writer.line("*/")
     writer.line()
-    header(writer, name, corner, index)
+    header(writer, name, corner, index, pairs="flipflop" in kinds.values())
     for cell, report in zip(cells, reports):
-        try:
-            entry = read_entry(table, cell)
-            if entry.get("kind") != "latch":
-                raise LibertyError(f"{cell}: no Liberty writer for kind {entry.get('kind')!r}")
-            pins = latch_pins(entry, table, cell)
-        except TableError as error:
-            raise LibertyError(str(error)) from None
         if report["cell"] != cell:
             raise LibertyError(f"results for {report['cell']} filed under {cell}")
-        latch_cell(writer, report, lef_area(lef / f"{cell}.lef", cell), pins)
+        area = cell_area(lef, cell, areas or {})
+        if kinds[cell] == "flipflop":
+            flipflop_cell(writer, report, area)
+            continue
+        try:
+            pins = latch_pins(read_entry(table, cell), table, cell)
+        except TableError as error:
+            raise LibertyError(str(error)) from None
+        latch_cell(writer, report, area, pins)
     writer.close()
     return name, "\n".join(writer.lines) + "\n"
 
@@ -303,9 +439,20 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", type=Path, default=ROOT / "lef")
     parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--out", type=Path, required=True, help="folder of the library")
+    parser.add_argument("--area", action="append", default=[], metavar="CELL=UM2",
+                        help="area of a cell that has no LEF yet (repeatable)")
     args = parser.parse_args(argv)
     try:
-        name, text = write_library(args.cells, args.corner, args.results, args.lef, args.table)
+        areas = {}
+        for given in args.area:
+            cell, _, value = given.partition("=")
+            try:
+                areas[cell] = float(value)
+            except ValueError:
+                raise LibertyError(f"--area {given}: expected CELL=UM2") from None
+            if not areas[cell] > 0:
+                raise LibertyError(f"--area {given}: the area must be positive")
+        name, text = write_library(args.cells, args.corner, args.results, args.lef, args.table, areas)
     except (LibertyError, KeyError, TypeError, IndexError) as error:
         print(f"liberty: {type(error).__name__}: {error}", file=sys.stderr)
         return 2

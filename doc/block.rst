@@ -2,7 +2,7 @@
 sehcells routed block
 =====================
 
-The block sehblock proves that the library's double-height cells place and route beside sg13g2_stdcell in OpenROAD. It is an eight-stage scrambler built from pairs of sehlat_1, a master open while CK is low and a slave open while CK is high, with kit XOR gates on the feedback and a kit XOR tree that gives the parity of the stages. Every row cell of the library appears at least eight times, and tests/test_block.py fails when a cell of the sign-off configuration's library.cells is missing from block/sehblock.v or appears fewer than eight times.
+The block sehblock proves that the library's double-height cells place and route beside sg13g2_stdcell in OpenROAD. It is an eight-stage scrambler built from pairs of sehlat_1, a master open while CK is low and a slave open while CK is high, with kit XOR gates on the feedback and a kit XOR tree that gives the parity of the stages. Eight sedff_t1_1 capture the stages and form a scan chain from SCAN_IN to SCAN_OUT, each cell's SCO_PDH and SCO_NDH driving the next cell's SCI_PDH and SCI_NDH. A kit inverter makes SEB from SE, and a second XOR tree gives the parity of their Q. Every row cell of the library appears at least eight times, and tests/test_block.py fails when a cell of the sign-off configuration's library.cells is missing from block/sehblock.v or appears fewer than eight times.
 
 1 Flow
 ======
@@ -43,8 +43,8 @@ The figures below come from the block stage of .ci/run on a clean clone of commi
      - Value
    * - instances, fill cells aside
      - 44
-   * - sequential cells, all sehlat_1
-     - 16
+   * - sequential cells, 16 sehlat_1 and 8 sedff_t1_1
+     - 24
    * - fill cells
      - 3497
    * - cell area

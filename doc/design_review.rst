@@ -190,7 +190,7 @@ The review found no fault in single-node strikes of 200 fC on PDH, NDH, n23 or n
 4 Cases S1 to S7 of the slave change
 ====================================
 
-The architecture's slave change answers the three cases of Section 2 and four faults found by a review of the change, as listed in "Design review of the sehcells architecture", Section 3. The table gives each case with its severity, the fix as built or the reason it is not built, and the test or run that covers it. A case whose part is not built stands on signoff/pending under its brief:review key, with the rule that the part must follow.
+The architecture's slave change answers the three cases of Section 2 and four faults found by a review of the change, as listed in "Design review of the sehcells architecture", Section 3. The table gives each case with its severity, the fix as built or the reason it is not built, and the test or run that covers it. S3 and S6 are built with sedff_t1_1. A case whose part is not built stands on signoff/pending under its brief:review key, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +214,8 @@ The architecture's slave change answers the three cases of Section 2 and four fa
    * - S3
      - high
      - A CNF-gated hold path leaves PDH and NDH floating with CNF high and CK low (0.78 V and 0.85 V in 5 us at 1 nA).
-     - Not built. Every slave takes its hold path from QS, which sedff_t1_1 is the first to draw.
-     - pending row brief:review:s3_hold_path, to be covered by the scan-shift, release and retention benches of sedff_t1_1 and the fault slave_feedback_from_qi
+     - Built in sedff_t1_1. Its slave feeds P2-P3 and N2-N3 from QS, an inverter on DS, and has no inverter on DH (doc/circuits.rst, Section 2.4).
+     - the scan-shift, release and retention benches of sedff_t1_1 at tt and ss in tests/test_flipflop_benches.py, the test that the schematic's stacks are fed from QS, and the fault slave_feedback_from_qi, which the scan-shift bench catches as a command
    * - S4
      - high
      - A restore pair gated by QS drives DS up after a strike on NDH with a stored 1. The review put the NDH critical charge at 64.6 fC (tt) and 48.5 fC (ss), and 218 fC and above 1000 fC with QR gates.
@@ -229,8 +229,8 @@ The architecture's slave change answers the three cases of Section 2 and four fa
    * - S6
      - medium
      - An unsigned scan-hold limit counts PDH and NDH settling toward their rails after a single pass device as loss (about 0.5 us at ss).
-     - Not built. The scan-hold bench of sedff_t1_1 is not in the project yet.
-     - pending row brief:review:s6_signed_scanhold
+     - Built in benches/scan_hold.py, which counts movement toward the opposite level only. On sedff_t1_1 at ss PDH and NDH hold for longer than the 40 us window, and DH sets the time at 1.278 us.
+     - test_scan_hold_reported_at_ss and the unit tests of the loss time (movement toward the node's own level is ignored, a case just past the limit, garbled input) in tests/test_flipflop_benches.py
    * - S7
      - low
      - DS and QS in five flip-flops and QI in two latches add about 550 runs to the critical-charge line.
@@ -266,3 +266,65 @@ The QS case agrees with the review. The QR case at tt does not. Bracketing runs 
 
 The case stays in the table as shown wrong at tt on this model. Its test stays in and is listed on signoff/pending as probe_restore_gate:tt/qr_gated_stored1_ndh_100fc, so it runs in CI without failing it and fails once it passes while still listed. The probe still tells the two gates apart at ss. sedff_p2_1 must be sized against this case before it is drawn, and its forced-copy bench will show whether the drawn cell passes the 100 fC NDH strike at tt.
 
+
+5 Review of the circuit choices of sedff_t1_1
+=============================================
+
+The architecture leaves the selector, the clock and CNF inverters, the master's output into the slave and the scan output buffers of sedff_t1_1 open. The netlist chosen for them is given in doc/circuits.rst. A review took the flip-flop's requirement and that netlist alone and worked cases on it in ngspice at tt and ss, with CK at 10 ns, 50 ps edges and 2 fF on Q and on each SCO. It found no fault in capture, in a two-cell scan shift with CK edges of 50 ps, 0.3 ns and 1 ns, in CNF release at both CK levels for every L and S and with CNF falling 0 to 1 ns after either CK edge (32 runs), in SE toggling 20 times while the master holds, in the falling-edge race into the slave, or in the SCO buffers at the degraded PDH and NDH levels. The race from SCO into the next cell passed with the second cell's clock up to 500 ps late at tt and 900 ps at ss. The table lists what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 44 40
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix or state
+   * - T1
+     - medium
+     - Q is lost in a long scan shift. With L = 1 captured, CNF high and the clock running with S toggling every cycle, DH rose 0.50 V in 1 us and Q flipped after 1245 ns at ss (2081 ns at tt). With the clock stopped, DH moved 0.19 V in 3 us, so clocking the slave's clocked inverter against the floating DH drives most of the loss. The scan-hold bench stops the clock and so overstates the shift time.
+     - Open. Type-I holds Q on DH's own capacitance by design, and a static hold is Type-II's. The scan-hold bench of architecture Section 7.4 stops the clock, so the datasheet's figure is longer than a clocked shift allows. The clocked figure stands on signoff/pending as brief:review:t1_clocked_scanhold until a bench measures it.
+   * - T2
+     - low
+     - SEB alone drives the PMOS of the SCI pass gates, so a 1 on SCI depends on SEB's edge. With SE rising 300 ps before CK and SEB 300 ps after it, the cell captured D at tt and ss.
+     - SE and SEB are a legal pair that switches together, and their setup and hold are characterised together. A skew between them is outside the cell's conditions, which the datasheet states.
+   * - T3
+     - low
+     - The SCO outputs are slow and their rails far apart. At ss, CK to SCO_PDH falling took 1035 ps and to SCO_NDH rising 755 ps, against 255 ps and 335 ps the other way, because PDH falls through P4 only to near the threshold of the first buffer inverter.
+     - Characterised as it is. The scan setup of the next cell is taken on the slower output.
+   * - T4
+     - low
+     - With 1 nA on all seven storage nodes at once, M_NDH and NDH moved 0.199 V and 0.200 V at ss with CK low, against the 0.216 V limit.
+     - None needed for the bench, which strikes one node at a time. The margin is thin at ss, and mismatch may take it.
+
+6 Review of the master stack order
+==================================
+
+On the first netlist of sedff_t1_1 the retention bench failed at ss with CK stopped high and a 1 held. While the master stood open, M_NDH crept to 1.024 V through M_N4, and after the close 1 nA carried it 245 mV down toward the level that M_N2 and M_N3 restore (margin -28.92 mV). Turning the master's two stacks round, with the clocked device at the M_QI end and the data-gated device at the copy, passed every retention case. That change departs from the SEH latch of the architecture, so it was reviewed from the requirement and the change alone, with both netlists run side by side at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 44 40
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix or state
+   * - M1
+     - medium
+     - The critical charge falls on M_QI, M_DH and the stack nodes. With strikes 5 ns after CK rises at ss, M_QI holding 1 upset at 53.3 to 56.4 fC against 84.2 to 89.2 fC, M_DH high at 14.9 to 15.3 fC against 16.7 to 17.7 fC, and M_n32 at 48.7 to 60.4 fC against 60.4 to 75 fC. In hold the stack node hangs on M_QI through the clocked device, so a hit on M_QI reaches the copy as soon as the data-gated device turns on. M_NDH improved from 80.2 to 84.2 fC to 107 to 112 fC.
+     - The change was not adopted. The master keeps the architecture's order.
+   * - M2
+     - medium
+     - The retention pass came from a lower starting value and not from a stronger restore. Under 1 nA M_NDH ends at 0.771 V in both orders at ss. It starts at 1.023 V in the architecture's order and at 0.918 V turned round, because the clocked device next to the copy no longer cancels the closing-edge feedthrough of M_N4.
+     - Not adopted. The failing case stays in the bench and on signoff/pending as a known miss, as the same case of sehlat_1 does.
+   * - M3
+     - medium
+     - With the clock stopped low after normal clocking and the window 1 ns after CK falls, M_NDH moved 221.2 mV at ss in the architecture's order and 241.5 mV turned round, against the 216 mV limit. The project's bench starts its CK-low window later and passes that case in both orders.
+     - Open. The window start of the flip-flop retention bench differs from the review's, and a case with the window right after the falling edge is not in the bench yet.
+   * - M4
+     - low
+     - Turned round, a strike on M_PDH holding 0 upset the master at 524 to 650 fC (tt and ss) and at 422 to 524 fC 1 ns after the edge at ss, where the architecture's order held at 1000 fC.
+     - Not adopted, as M1.
+
+The review found no fault in write setup (the two orders pass and fail within 10 ps of each other), in capture and scan shift at both corners, or in the stack nodes at their other stored value up to 1000 fC.

@@ -123,7 +123,7 @@ def subckt_ports(netlist: Path, cell: str) -> list:
     raise SimError(f"{netlist}: no .SUBCKT {cell}")
 
 
-def instance_line(netlist: Path, cell: str, nets: dict) -> str:
+def instance_line(netlist: Path, cell: str, nets: dict, instance: str = "xdut") -> str:
     ports = subckt_ports(netlist, cell)
     by_name = {name.upper(): net for name, net in nets.items()}
     unknown = [port for port in ports if port.upper() not in by_name]
@@ -132,7 +132,7 @@ def instance_line(netlist: Path, cell: str, nets: dict) -> str:
     missing = sorted(set(by_name) - {port.upper() for port in ports})
     if missing:
         raise SimError(f"{netlist}: {cell} lacks port {', '.join(missing)}")
-    return "xdut " + " ".join(by_name[port.upper()] for port in ports) + f" {cell}"
+    return f"{instance} " + " ".join(by_name[port.upper()] for port in ports) + f" {cell}"
 
 
 # ------------------------------------------------------------------------
@@ -146,17 +146,36 @@ def error_lines(text: str) -> list:
     return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
-def ngspice(folder: Path, deck: Path, program: str = "ngspice") -> str:
-    """Batch run of deck in folder; stdout, or SimError on any error line."""
+def failed_measurements(text: str, names) -> set:
+    """Those of the named .meas results that ngspice reports as failed."""
+    wanted = {name.lower() for name in names}
+    failed = set()
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) >= 4 and words[0] in (".meas", ".measure") and words[2] in wanted and words[-1] == "failed!":
+            failed.add(words[2])
+    return failed
+
+
+def ngspice(folder: Path, deck: Path, program: str = "ngspice", optional=()) -> str:
+    """Batch run of deck in folder; stdout, or SimError on any error line.
+
+    A failed measurement among the optional names is not an error, so
+    that a delay can be measured on a run that may never switch. ngspice
+    reports such failures on stderr, which then follows stdout in the
+    returned text.
+    """
     result = subprocess.run([executable(program), "-b", deck.name], cwd=folder, env=kit_environment(),
                             capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = error_lines(result.stdout + result.stderr)
+    failed = failed_measurements(result.stdout + result.stderr, optional)
+    errors = [line for line in error_lines(result.stdout + result.stderr)
+              if not any(line.lower().split()[:3] == ["error:", "measure", name] for name in failed)]
     if errors:
         raise SimError(f"{folder}: ngspice reported: {errors[0]}")
-    return result.stdout
+    return result.stdout + result.stderr if optional else result.stdout
 
 
 # ------------------------------------------------------------------------
@@ -176,21 +195,28 @@ def read_number(name: str, word: str) -> float:
     return value
 
 
-def parse_measurements(text: str, names: list) -> dict:
-    """Values of the named .meas results in ngspice output."""
+def parse_measurements(text: str, names: list, optional=()) -> dict:
+    """Values of the named .meas results in ngspice output.
+
+    An optional measurement that ngspice reports as failed comes back as
+    None. Any other name without a value is an error.
+    """
+    failed = failed_measurements(text, optional)
+    wanted = set(names) | set(optional)
     found = {}
     for line in text.splitlines():
         match = MEASURE_LINE.match(line)
         if not match:
             continue
         name = match.group(1).lower()
-        if name not in names:
+        if name not in wanted or name in failed:
             continue
         value = read_number(name, match.group(2))
         if name in found and found[name] != value:
             raise SimError(f"measurement {name}: given twice")
         found[name] = value
-    missing = [name for name in names if name not in found]
+    found |= {name: None for name in failed}
+    missing = [name for name in list(names) + list(optional) if name not in found]
     if missing:
         raise SimError(f"measurement {', '.join(missing)} missing from ngspice output")
     return found

@@ -67,7 +67,7 @@ def test_missing_cell_is_short():
 
 def test_new_library_cell_fails_command(tmp_path):
     config = tmp_path / "lib.toml"
-    config.write_text('[library]\ncells = ["sehlat_1", "sedff_t1_1"]\n')
+    config.write_text('[library]\ncells = ["sehlat_1", "sedff_t1_1", "sedff_p2_1"]\n')
     assert census.main(["--config", str(config), "--verilog", str(BLOCK)]) == 1
 
 

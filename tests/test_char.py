@@ -16,7 +16,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, liberty, search  # noqa: E402
+from char import characterise, flipflop, liberty, search, stimulus  # noqa: E402
 from sim import runner  # noqa: E402
 from sim.session import Session  # noqa: E402
 
@@ -25,6 +25,7 @@ verilog_writer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(verilog_writer)
 
 NETLIST   = ROOT / "build" / "extracted" / "sehlat_1.spice"
+SCHEMATIC = ROOT / "build" / "schematic" / "sedff_t1_1.spice"
 TYPICAL   = ROOT / "build" / "lib" / "sehcells_typ_1p20V_25C.lib"
 RESULTS   = ROOT / "build" / "char" / "sehlat_1.tt.json"
 VDD       = 1.2
@@ -190,10 +191,16 @@ def test_session_without_ngspice_fails(tmp_path):
 # Budget
 # ------------------------------------------------------------------------
 
-def test_planned_runs_within_budget():
+@pytest.mark.parametrize("kind", [
+    "latch",
+    pytest.param("flipflop", marks=pytest.mark.xfail(
+        strict=True, raises=characterise.CharError,
+        reason="a flip-flop plans 839 steps at one corner, 277 over the line of 562")),
+])
+def test_planned_runs_within_budget(kind):
     settings = characterise.load_settings()
     assert settings["budget"]["steps_per_cell_corner"] == 9000 // (8 * 2)
-    assert characterise.check_budget(settings) <= settings["budget"]["steps_per_cell_corner"]
+    assert characterise.check_budget(settings, kind) <= settings["budget"]["steps_per_cell_corner"]
 
 
 def test_budget_just_past_its_line_fails():
@@ -203,6 +210,32 @@ def test_budget_just_past_its_line_fails():
     settings["budget"]["steps_per_cell_corner"] = planned - 1
     with pytest.raises(characterise.CharError, match="over the budget"):
         characterise.check_budget(settings)
+
+
+def test_flipflop_budget_at_and_just_past_its_line():
+    settings = copy.deepcopy(characterise.load_settings())
+    planned = sum(flipflop.planned_steps(settings).values())
+    settings["budget"]["steps_per_cell_corner"] = planned
+    assert characterise.check_budget(settings, "flipflop") == planned
+    settings["budget"]["steps_per_cell_corner"] = planned - 1
+    with pytest.raises(characterise.CharError, match="over the budget of .* by 1$"):
+        characterise.check_budget(settings, "flipflop")
+
+
+def test_flipflop_plan_counts_every_session():
+    settings = characterise.load_settings()
+    counts = flipflop.planned_steps(settings)
+    # D: 3 by 3 points of 8 trials and 3 settled delays; pairs: 2 by 2 of 8 and 2
+    assert counts["setup_data_rise"] == 9 * 8 + 3
+    assert counts["hold_select_fall"] == 4 * 8 + 2
+    assert "setup_split_fall" not in counts and "hold_split_fall" not in counts
+    assert counts["clock_to_outputs"] == counts["release_to_q"] == 7 * 7 + 1
+    assert counts["settle"] == len(flipflop.held_states())
+
+
+def test_unknown_kind_has_no_plan():
+    with pytest.raises(characterise.CharError, match="no plan"):
+        characterise.check_budget(characterise.load_settings(), "flop")
 
 
 # ------------------------------------------------------------------------
@@ -234,6 +267,33 @@ def test_held_copy_brings_out_the_node(tmp_path):
     assert copy_text.splitlines()[:2] == [".subckt cell_held A Y", "+ VDD VSS dh"]
     with pytest.raises(characterise.CharError):
         characterise.held_copy(netlist, "other", "dh")
+
+
+def test_wave_pair_shares_its_timing():
+    wave = stimulus.Wave("seb", 1, (0,), "se")
+    assert "{se_t0} 1.2 {se_t0+se_r0} 0" in wave.pwl(1.2)
+    assert set(wave.defaults(1.2)) == {"se_t0", "se_r0"}
+    assert "{seb_t0}" in stimulus.Wave("seb", 1, (0,)).pwl(1.2)
+
+
+def test_inner_nets_of_both_netlist_forms(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".SUBCKT cell\n+ A Y VDD VSS\n\nxP1\n+ mid A VDD VDD\n+ sg13_lv_pmos\n+ w='0.74u' l='0.13u'\n"
+                         "xN1\n+ Y mid VSS VSS\n+ sg13_lv_nmos\n+ w='0.5u' l='0.13u'\n.ENDS\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* cell\n.subckt cell A Y VDD VSS\nX0 VDD A mid VDD sg13_lv_pmos ad=0.1p w=0.74u l=0.13u\n"
+                         "X1 Y Mid VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nCw0 A deep 1f\n.ends\n")
+    assert stimulus.inner_nets(schematic, "cell") == ["mid"]
+    assert stimulus.inner_nets(extracted, "cell") == ["mid", "deep"]
+    with pytest.raises(characterise.CharError, match="no .SUBCKT other"):
+        stimulus.inner_nets(extracted, "other")
+
+
+def test_held_copy_takes_a_name(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y\n+ VDD VSS\nm1 Y A VSS VSS n\n.ends cell\n")
+    assert stimulus.held_copy(netlist, "cell", "m_dh", "cell_master").splitlines()[:2] == [
+        ".subckt cell_master A Y", "+ VDD VSS m_dh"]
 
 
 def test_unknown_cell_kind_fails(tmp_path):
@@ -444,3 +504,438 @@ def test_latch_pins_come_from_the_table(tmp_path, latch, message):
     entry = characterise.load_cell("nokit_latch", table)
     with pytest.raises(characterise.TableError, match=message):
         characterise.latch_pins(entry, table, "nokit_latch")
+
+
+# ------------------------------------------------------------------------
+# Flip-flop states, cases and judges
+# ------------------------------------------------------------------------
+
+def test_state_refuses_q_apart_from_s_with_cnf_low():
+    with pytest.raises(characterise.CharError, match="Q differs from S"):
+        flipflop.State(s=1, l=0)
+    state = flipflop.State(cnf=1, d=1, s=1, l=0)
+    assert state.inputs()["SCI_PDH"] == state.inputs()["SCI_NDH"] == 0
+    assert state.outputs() == {"Q": 0, "SCO_PDH": 1, "SCO_NDH": 1}
+
+
+def moved(case, levels):
+    for pin, inverted in flipflop.MOVING[case.family]:
+        levels[pin] = case.start if inverted else 1 - case.start
+    return levels
+
+
+@pytest.mark.parametrize("case", flipflop.CASES, ids=lambda case: case.name)
+def test_case_stores_the_bit_that_its_edge_selects(case):
+    # The inputs at the clock edge are the moved ones for a setup and the
+    # first ones for a hold; S takes SCI_PDH while SE is high, else D.
+    for instance, stored in case.instances():
+        before = instance.state.inputs()
+        after = moved(case, dict(before))
+        for levels in (before, after):
+            assert levels["SE"] != levels["SEB"] and levels["SCI_PDH"] == levels["SCI_NDH"]
+        at_edge = after if case.kind == "setup" else before
+        captured = at_edge["SCI_PDH"] if at_edge["SE"] else at_edge["D"]
+        assert captured == stored != instance.state.s
+        outcome = case.outcome(instance.state, stored)
+        assert outcome["SCO_PDH"] == outcome["SCO_NDH"] == stored
+        held = case.family == "split" and case.kind == "setup"
+        assert outcome["Q"] == (instance.state.l if held else stored)
+
+
+@pytest.mark.parametrize("family", ["select", "split"])
+def test_select_and_split_store_either_level(family):
+    case = flipflop.Case(family, "setup", "rise")
+    assert sorted(stored for _, stored in case.instances()) == [0, 1]
+
+
+def test_held_states_cover_every_session_once():
+    states = flipflop.held_states()
+    assert len(states) == len(set(states))
+    needed = [instance.state for case in flipflop.CASES for instance, _ in case.instances()]
+    needed += list(flipflop.LEAKAGE_STATES) + list(flipflop.PIN_STATES)
+    assert set(needed) <= set(states)
+
+
+def setup_values(delay=1.0e-10, end=1.2, low=1.2, high=1.2):
+    """Measured values of one instance that stores 1 over 0, all outputs switching."""
+    values = {}
+    for pin in flipflop.OUTPUTS:
+        net = pin.lower()
+        values |= {f"end_{net}": end, f"delay_{net}": delay, f"low_{net}": low, f"high_{net}": high}
+    return values
+
+
+def one_instance():
+    case = flipflop.Case("data", "setup", "rise")
+    (instance, stored), = case.instances()
+    return [instance], [case.outcome(instance.state, stored)]
+
+
+LIMITS   = {"pushout": 0.10, "glitch": 0.10}
+SETTLED  = {pin.lower(): 1.0e-10 for pin in flipflop.OUTPUTS}
+
+
+@pytest.mark.parametrize("delay, passes", [(1.099e-10, True), (1.101e-10, False), (None, False)])
+def test_capture_pushout_just_past_its_limit(delay, passes):
+    instances, expected = one_instance()
+    assert flipflop.captures(setup_values(delay), instances, expected, SETTLED, VDD, LIMITS) is passes
+
+
+def test_capture_wrong_end_level_fails():
+    instances, expected = one_instance()
+    assert not flipflop.captures(setup_values(end=0.6), instances, expected, SETTLED, VDD, LIMITS)
+
+
+@pytest.mark.parametrize("glitch, passes", [(0.099, True), (0.101, False)])
+def test_held_q_glitch_just_past_its_limit(glitch, passes):
+    # A setup of CNF: Q keeps L = 0 while S takes 1
+    case = flipflop.Case("split", "setup", "rise")
+    (instance, stored), _ = sorted(case.instances(), key=lambda item: item[1], reverse=True)
+    assert stored == 1 and instance.state.l == 0
+    values = {}
+    for pin in flipflop.OUTPUTS:
+        net = instance.net(pin)
+        values |= {f"end_{net}": 1.2 if pin != "Q" else 0.0, f"delay_{net}": 1.0e-10,
+                   f"low_{net}": 0.0, f"high_{net}": glitch * VDD}
+    settled = {instance.net(pin): 1.0e-10 for pin in flipflop.OUTPUTS}
+    assert flipflop.captures(values, [instance], [case.outcome(instance.state, stored)], settled, VDD, LIMITS) is passes
+
+
+@pytest.mark.parametrize("failing", ["_a", "_b"])
+def test_capture_needs_both_instances_in_either_order(failing):
+    case = flipflop.Case("select", "hold", "fall")
+    pairs = case.instances()
+    values, settled = {}, {}
+    for instance, stored in pairs:
+        for pin in flipflop.OUTPUTS:
+            net = instance.net(pin)
+            late = 1.2e-10 if instance.suffix == failing else 1.0e-10
+            values |= {f"end_{net}": stored * VDD, f"delay_{net}": late}
+            settled[net] = 1.0e-10
+    instances = [instance for instance, _ in pairs]
+    expected = [case.outcome(instance.state, stored) for instance, stored in pairs]
+    assert not flipflop.captures(values, instances, expected, settled, VDD, LIMITS)
+    for instance, _ in pairs:
+        for pin in flipflop.OUTPUTS:
+            values[f"delay_{instance.net(pin)}"] = 1.0e-10
+    assert flipflop.captures(values, instances, expected, settled, VDD, LIMITS)
+
+
+# ------------------------------------------------------------------------
+# Flip-flop decks
+# ------------------------------------------------------------------------
+
+def bare_flipflop(tmp_path):
+    netlist = tmp_path / "sedff_t1_1.spice"
+    netlist.write_text(".subckt sedff_t1_1 CK D SE SEB SCI_PDH SCI_NDH CNF Q SCO_PDH SCO_NDH VDD VSS\n.ends\n")
+    return flipflop.FlipFlopBench("sedff_t1_1", runner.load_corners()["tt"], netlist, characterise.load_settings())
+
+
+def test_flipflop_deck_gives_each_instance_its_own_data(tmp_path):
+    bench = bare_flipflop(tmp_path)
+    instances = flipflop.pair([flipflop.State(d=1, s=0), flipflop.State(d=0, s=1)], ("D", "SCI_PDH", "SCI_NDH"))
+    deck = bench.deck("pair", bench.waves(instances, {"CK": ((1,), "")}), instances)
+    assert "xdut_a ck d_a se seb sci_pdh_a sci_ndh_a cnf q_a sco_pdh_a sco_ndh_a vdd vss sedff_t1_1" in deck
+    assert "vd_b d_b 0 pwl(0 0 1 0)" in deck and "vd_a d_a 0 pwl(0 1.2 1 1.2)" in deck
+    assert deck.count("vck ") == 1 and "csco_ndh_b sco_ndh_b 0 {load}" in deck
+
+
+def test_flipflop_deck_refuses_a_missing_or_stray_source(tmp_path):
+    bench = bare_flipflop(tmp_path)
+    instance = flipflop.Instance(state=flipflop.State())
+    waves = bench.waves([instance])
+    with pytest.raises(characterise.CharError, match="no waveform for cnf"):
+        bench.deck("short", [wave for wave in waves if wave.net != "cnf"], [instance])
+    with pytest.raises(characterise.CharError, match="for gate drive no pin"):
+        bench.deck("stray", waves + [stimulus.Wave("gate", 0)], [instance])
+
+
+def test_flipflop_pins_come_from_the_table():
+    table = ROOT / "cells" / "common" / "cells.toml"
+    flipflop.check_pins(characterise.load_cell("sedff_t1_1", table), "sedff_t1_1")
+    with pytest.raises(characterise.CharError, match="a flip-flop has the pins"):
+        flipflop.check_pins(characterise.load_cell("sehlat_1", table), "sehlat_1")
+
+
+# ------------------------------------------------------------------------
+# Flip-flop results and Liberty
+# ------------------------------------------------------------------------
+
+def small_settings():
+    settings = copy.deepcopy(characterise.load_settings())
+    settings["index"] |= {"slew": [0.02, 0.5], "load": [0.001, 0.1], "constraint_slew": [0.02, 2.0],
+                          "pair_slew": [0.02, 2.0]}
+    return settings
+
+
+def square(base, size=2):
+    return [[base + 0.01 * row + 0.001 * column for column in range(size)] for row in range(size)]
+
+
+def made_up_parts():
+    """Session results of a flip-flop with a different figure in every slot."""
+    slews = [0.02, 0.5]
+    parts = {}
+    delay = {key: square(base) for key, base in (("cell_rise", 0.2), ("cell_fall", 0.3), ("rise_transition", 0.04),
+                                                 ("fall_transition", 0.05))}
+    parts["clock_to_outputs"] = {"tables": {"Q": delay | {"rise_power": square(0.03), "fall_power": square(0.02)},
+                                            "SCO_PDH": {key: square(value[0][0] + 0.5) for key, value in delay.items()},
+                                            "SCO_NDH": {key: square(value[0][0] + 0.7) for key, value in delay.items()}},
+                                 "midpoint": {pin: {} for pin in ("Q", "SCO_PDH", "SCO_NDH")}, "steps": 5}
+    parts["release_to_q"] = {"tables": {"Q": {key: square(value[0][0] - 0.1) for key, value in delay.items()}
+                                        | {"rise_power": square(0.01), "fall_power": square(0.011)}},
+                             "midpoint": {"Q": {}}, "steps": 5}
+    for number, case in enumerate(flipflop.CASES):
+        parts[case.name] = {"table": square(0.1 * number), "trials": [], "settled": {}, "steps": 1}
+    parts["pulse_high"] = {"table": [0.21, 0.5], "trials": [], "settled": {}, "steps": 1}
+    parts["pulse_low"] = {"table": [0.18, 0.45], "trials": [], "settled": {}, "steps": 1}
+    for pin in ("ck", "d"):
+        for level in (0, 1):
+            rows = [{"slew": slew, "rise_power": 0.001 * (level + 1), "fall_power": 0.002, "rise_capacitance": 0.003 + 0.001 * level,
+                     "fall_capacitance": 0.004} for slew in slews]
+            parts[f"passive_{pin}_{level}"] = {"rows": rows, "steps": 2}
+    for state in flipflop.PIN_STATES:
+        charges = {pin: {"rise": 0.001 * (1 + state.ck), "fall": 0.002} for pin in flipflop.INPUTS if pin != "CK"}
+        parts[f"pins_ck{state.ck}"] = {"charges": charges, "steps": 1}
+    parts["leakage"] = {"states": [{"levels": state.inputs() | state.outputs(), "power": 100.0 + number}
+                                   for number, state in enumerate(flipflop.LEAKAGE_STATES)], "steps": 1}
+    return parts
+
+
+def made_up_flipflop_report():
+    bench = flipflop.FlipFlopBench("sedff_t1_1", runner.load_corners()["tt"], SCHEMATIC, small_settings())
+    return flipflop.assemble(bench, made_up_parts(), 42, str)
+
+
+def test_assemble_turns_the_sebs_edges_round():
+    report = made_up_flipflop_report()
+    number = {case.name: position for position, case in enumerate(flipflop.CASES)}
+    setup = report["constraints"]["SEB"]["setup"]
+    assert setup["fall_constraint"] == square(0.1 * number["setup_select_rise"])
+    assert setup["rise_constraint"] == square(0.1 * number["setup_select_fall"])
+    assert report["constraints"]["SCI_NDH"] == report["constraints"]["SCI_PDH"]
+    assert list(report["constraints"]["CNF"]["hold"]) == ["rise_constraint"]
+
+
+def test_assemble_takes_capacitance_range_from_every_state():
+    report = made_up_flipflop_report()
+    clock = report["pins"]["CK"]
+    assert clock["rise_capacitance_range"] == [0.003, 0.004]
+    assert clock["rise_capacitance"] == pytest.approx(0.0035)
+    # SE is measured only in the two pin runs, 1 fF with CK low and 2 fF with CK high
+    assert report["pins"]["SE"]["rise_capacitance_range"] == [0.001, 0.002]
+    assert report["hidden_power"]["CK"]["rise_power"] == [pytest.approx(0.0015)] * 2
+
+
+def write_flipflop(tmp_path, report, areas=None):
+    results = tmp_path / "results"
+    results.mkdir(exist_ok=True)
+    (results / "sedff_t1_1.tt.json").write_text(json.dumps(report))
+    return liberty.write_library(["sedff_t1_1"], "tt", results, tmp_path, ROOT / "cells" / "common" / "cells.toml",
+                                 {"sedff_t1_1": 97.9776} if areas is None else areas)
+
+
+def test_flipflop_liberty_places_every_figure(tmp_path):
+    _, text = write_flipflop(tmp_path, made_up_flipflop_report())
+    path = tmp_path / "made_up.lib"
+    path.write_text(text)
+    cell = verilog_writer.read_liberty(path).child("cell", "sedff_t1_1")
+    number = {case.name: position for position, case in enumerate(flipflop.CASES)}
+
+    def timing(pin, related, kind):
+        found = [group for group in cell.child("pin", pin).children("timing")
+                 if group.simple["related_pin"].strip('"') == related and group.simple["timing_type"] == kind]
+        assert len(found) == 1, (pin, related, kind)
+        return found[0]
+
+    assert timing("Q", "CK", "rising_edge").child("cell_rise", "delay_7x7").complex["values"][0][1] == "0.21, 0.211"
+    assert timing("Q", "CNF", "falling_edge").child("cell_fall", "delay_7x7").complex["values"][0][0] == "0.2, 0.201"
+    assert timing("SCO_NDH", "CK", "rising_edge").child("fall_transition", "delay_7x7").complex["values"][0][0] == "0.75, 0.751"
+    setup = timing("SE", "CK", "setup_rising").child("rise_constraint", "constraint_2x2")
+    assert setup.complex["values"][0][0] == f"{0.1 * number['setup_select_rise']:g}, {0.1 * number['setup_select_rise'] + 0.001:g}"
+    assert timing("D", "CK", "hold_rising").child("fall_constraint", "constraint_3x3")
+    split = timing("CNF", "CK", "setup_rising")
+    assert split.children("rise_constraint") and not split.children("fall_constraint")
+    width = timing("CK", "CK", "min_pulse_width")
+    assert width.child("rise_constraint", "width_3").complex["values"][0][0] == "0.21, 0.5"
+    assert width.child("fall_constraint", "width_3").complex["values"][0][0] == "0.18, 0.45"
+    assert cell.child("pin", "Q").simple["function"].strip('"') == "IL"
+    assert cell.child("pin", "SCO_PDH").simple["function"].strip('"') == "IQ"
+    (scan_state,), (output_state,) = cell.children("ff"), cell.children("latch")
+    assert scan_state.args == ["IQ", "IQN"] and output_state.args == ["IL", "ILN"]
+    assert scan_state.simple["next_state"].strip('"') == "(SE & SCI_PDH) | (!SE & D)"
+    assert output_state.simple["enable"].strip('"') == "!CNF" and output_state.simple["data_in"].strip('"') == "IQ"
+    when = [group.simple["when"].strip('"') for group in cell.children("leakage_power")][0]
+    assert when == "!CK&!D&!SE&SEB&SCI_PDH&SCI_NDH&!CNF&!Q&!SCO_PDH&!SCO_NDH"
+    assert float(cell.simple["area"]) == pytest.approx(97.9776)
+    assert "lu_table_template (constraint_2x2)" in text
+
+
+def test_latch_library_text_is_unchanged():
+    # Results of sehlat_1 at tt and the Liberty that the writer made of them
+    # before it knew flip-flops
+    results = CASES / "sehlat_1_results"
+    _, text = liberty.write_library(["sehlat_1"], "tt", results, ROOT / "lef", ROOT / "cells" / "common" / "cells.toml")
+    assert text == (results / "sehcells_typ_1p20V_25C.lib").read_text()
+
+
+def test_flipflop_liberty_refuses_a_missing_figure(tmp_path):
+    report = made_up_flipflop_report()
+    report["arcs"]["CNF"]["Q"]["rise_transition"][1][0] = None
+    with pytest.raises(liberty.LibertyError, match="cannot go into Liberty"):
+        write_flipflop(tmp_path, report)
+
+
+def test_flipflop_liberty_refuses_a_short_constraint_row(tmp_path):
+    report = made_up_flipflop_report()
+    report["constraints"]["SCI_PDH"]["hold"]["fall_constraint"][0].pop()
+    with pytest.raises(liberty.LibertyError, match="row of 1 values against an index of 2"):
+        write_flipflop(tmp_path, report)
+
+
+def test_flipflop_liberty_refuses_latch_results(tmp_path):
+    report = made_up_report() | {"cell": "sedff_t1_1"}
+    with pytest.raises(liberty.LibertyError, match="not those of a flip-flop"):
+        write_flipflop(tmp_path, report)
+
+
+def test_area_comes_from_the_lef_or_as_given(tmp_path):
+    report = made_up_flipflop_report()
+    with pytest.raises(liberty.LibertyError, match="LEF .* not found"):
+        write_flipflop(tmp_path, report, areas={})
+    (tmp_path / "sedff_t1_1.lef").write_text("MACRO sedff_t1_1\n  SIZE 12.96 BY 7.56 ;\nEND sedff_t1_1\n")
+    with pytest.raises(liberty.LibertyError, match="has a LEF"):
+        write_flipflop(tmp_path, report)
+
+
+@pytest.mark.parametrize("area", ["sedff_t1_1", "sedff_t1_1=big", "sedff_t1_1=0"])
+def test_liberty_command_refuses_a_garbled_area(tmp_path, area):
+    result = subprocess.run([sys.executable, str(ROOT / "char" / "liberty.py"), "sedff_t1_1", "--corner", "tt",
+                             "--results", str(tmp_path), "--out", str(tmp_path / "lib"), "--area", area],
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "--area" in result.stderr
+
+
+# ------------------------------------------------------------------------
+# Flip-flop figures against a second simulation
+# ------------------------------------------------------------------------
+
+def schematic():
+    if not SCHEMATIC.is_file():
+        pytest.fail(f"{SCHEMATIC} missing: run make schematics first")
+    return SCHEMATIC
+
+
+def one_point_bench(**index):
+    settings = copy.deepcopy(characterise.load_settings())
+    settings["index"] |= {"slew": [0.0966, 0.174], "load": [0.0234, 0.039]} | index
+    settings["midpoint"] = {"slew": 0.174, "load": 0.039}
+    return flipflop.FlipFlopBench("sedff_t1_1", runner.load_corners()["tt"], schematic(), settings)
+
+
+def plain(tmp_path, name: str, body: list, names: list) -> dict:
+    """Values from a deck written apart from the characteriser's.
+
+    The deck solves with KLU as the characteriser and sign-off do. The
+    default solver leaves a flip-flop's power-up state elsewhere, and a
+    PDH written to 0 through its PMOS then sat at 0.42 V instead of
+    0.20 V, which moved CK to SCO_PDH by 14 %. It steps at 2 ps with a
+    20 ps ceiling, because a 1 ps step hit "timestep too small" on a
+    source breakpoint.
+    """
+    corner = runner.load_corners()["tt"]
+    deck = "\n".join([f"* plain {name}", f".lib {runner.models_path()} {corner.section}", f".include {schematic()}",
+                      ".temp 25", ".option klu method=gear", "vvdd vdd 0 1.2", "vvss vss 0 0", "vse se 0 0", "vseb seb 0 1.2",
+                      "xdut ck d se seb sci sci cnf q sco_pdh sco_ndh vdd vss sedff_t1_1", *body, ".end"]) + "\n"
+    folder = tmp_path / name
+    return runner.parse_measurements(runner.ngspice(folder, runner.write_deck(folder, deck)), names)
+
+
+def settled_states(bench, build, states):
+    return {state: flipflop.settle(bench, build, state) for state in states}
+
+
+def test_clock_to_outputs_against_a_plain_deck(tmp_path):
+    # Slew 0.0966 ns is a ramp of 0.161 ns; 23.4 fF on every output. A
+    # first clock pulse writes 0, CK rises at 4 ns with D high and at 8 ns
+    # with D low.
+    bench = one_point_bench()
+    found = flipflop.clock_table(bench, tmp_path, settled_states(bench, tmp_path, [flipflop.State(d=1, s=0)]))
+    values = plain(tmp_path, "clock", [
+        "vck ck 0 pwl(0 0 1n 0 1.031n 1.2 2n 1.2 2.031n 0 4n 0 4.161n 1.2 6n 1.2 6.031n 0 8n 0 8.161n 1.2)",
+        "vd d 0 pwl(0 0 2.5n 0 2.531n 1.2 6.5n 1.2 6.531n 0)", "vsci sci 0 0", "vcnf cnf 0 0",
+        "cq q 0 23.4f", "cp sco_pdh 0 23.4f", "cn sco_ndh 0 23.4f", ".tran 2p 11n 0 20p",
+        *(f".meas tran {net}_{way} trig v(ck) val=0.6 td={start} rise=1 targ v({net}) val=0.6 td={start} {way}=1"
+          for net in ("q", "sco_pdh") for way, start in (("rise", "3.9n"), ("fall", "7.9n")))],
+        [f"{net}_{way}" for net in ("q", "sco_pdh") for way in ("rise", "fall")])
+    for pin, net in (("Q", "q"), ("SCO_PDH", "sco_pdh")):
+        tables = found["tables"][pin]
+        assert tables["cell_rise"][0][0] == pytest.approx(values[f"{net}_rise"] / NS, rel=0.02)
+        assert tables["cell_fall"][0][0] == pytest.approx(values[f"{net}_fall"] / NS, rel=0.02)
+    # SCO_PDH falls through the NMOS side of its buffer, far slower than it rises
+    assert values["sco_pdh_fall"] > 1.5 * values["sco_pdh_rise"]
+
+
+def test_release_against_a_plain_deck(tmp_path):
+    # Clock tables this fast give the least settle time, 2 ns. L = S is
+    # written at 1 ns, CNF rises at 4 ns, CK shifts the other bit in at
+    # 6 ns and falls at 8 ns, D and SCI turn against S at 9 ns, and CNF
+    # falls at 10 ns with a ramp of 0.161 ns: Q rises in copy a and falls
+    # in copy b.
+    bench = one_point_bench()
+    fast = {"cell_rise": [[0.1, 0.1]] * 2, "cell_fall": [[0.1, 0.1]] * 2,
+            "rise_transition": [[0.05, 0.05]] * 2, "fall_transition": [[0.05, 0.05]] * 2}
+    clock = {"tables": {pin: fast for pin in flipflop.OUTPUTS}}
+    assert flipflop.settle_time(bench, clock, 0.0234) == pytest.approx(2 * NS)
+    found = flipflop.release_table(bench, tmp_path, settled_states(bench, tmp_path, flipflop.RELEASE_STATES), clock)
+    copies = []
+    for copy_name, first, second in (("a", 0, 1.2), ("b", 1.2, 0)):
+        copies += [f"vd_{copy_name} d_{copy_name} 0 pwl(0 {first} 4.5n {first} 4.531n {second} 8.9845n {second} "
+                   f"9.0155n {first})",
+                   f"vsci_{copy_name} sci_{copy_name} 0 pwl(0 {second} 4.5n {second} 4.531n {first} 8.9845n {first} "
+                   f"9.0155n {second})",
+                   f"x{copy_name} ck d_{copy_name} se seb sci_{copy_name} sci_{copy_name} cnf q_{copy_name} "
+                   f"p_{copy_name} n_{copy_name} vdd vss sedff_t1_1",
+                   *(f"c{net}_{copy_name} {net}_{copy_name} 0 23.4f" for net in ("q", "p", "n"))]
+    values = plain(tmp_path, "release", copies + [
+        "vck ck 0 pwl(0 0 1n 0 1.031n 1.2 3n 1.2 3.031n 0 5.9845n 0 6.0155n 1.2 7.9845n 1.2 8.0155n 0)",
+        "vcnf cnf 0 pwl(0 0 4n 0 4.031n 1.2 10n 1.2 10.161n 0)",
+        "vd d 0 0", "vsci sci 0 0", ".tran 2p 12n 0 20p",
+        ".meas tran up trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_a) val=0.6 td=9.9n rise=1",
+        ".meas tran down trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_b) val=0.6 td=9.9n fall=1"], ["up", "down"])
+    tables = found["tables"]["Q"]
+    assert tables["cell_rise"][0][0] == pytest.approx(values["up"] / NS, rel=0.02)
+    assert tables["cell_fall"][0][0] == pytest.approx(values["down"] / NS, rel=0.02)
+
+
+def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
+    # At the table's setup each output lies within 10 % of its settled CK
+    # delay; at the largest margin that the search saw fail, one does not.
+    # Two pulses write 0, as the characteriser's held state does, and the
+    # measured edge comes 4.4 ns after the last one, at 9.4 ns.
+    bench = one_point_bench(constraint_slew=[0.0186])
+    case = flipflop.Case("data", "setup", "rise")
+    states = [instance.state for instance, _ in case.instances()]
+    found = flipflop.constraint_table(bench, tmp_path, case, settled_states(bench, tmp_path, states))
+    value = found["table"][0][0]
+    failed = max(margin for margin, passed in found["trials"][0][0] if not passed)
+    assert value - failed <= 0.01
+    ramp = 0.0186 / 0.6
+    nets = ("q", "sco_pdh", "sco_ndh")
+
+    def run(margin, name, measures, names):
+        data = 9.4 - margin
+        return plain(tmp_path, name, [
+            f"vck ck 0 pwl(0 0 1n 0 1.031n 1.2 2n 1.2 2.031n 0 4n 0 4.031n 1.2 5n 1.2 5.031n 0 "
+            f"{9.4 - ramp / 2:.6f}n 0 {9.4 + ramp / 2:.6f}n 1.2)",
+            f"vd d 0 pwl(0 0 {data - ramp / 2:.6f}n 0 {data + ramp / 2:.6f}n 1.2)", "vsci sci 0 1.2", "vcnf cnf 0 0",
+            "cq q 0 1f", "cp sco_pdh 0 1f", "cn sco_ndh 0 1f", ".tran 2p 12.4n 0 20p", *measures], names)
+
+    settled = run(1.0 + 2 * ramp, "settled", [
+        f".meas tran {net} trig v(ck) val=0.6 td=9n rise=1 targ v({net}) val=0.6 td=9.3n rise=1" for net in nets], nets)
+    for margin, name, works in ((value, "at_table", True), (failed, "failed", False)):
+        values = run(margin, name, [f".meas tran end_{net} find v({net}) at=12.3n" for net in nets]
+                     + [f".meas tran limit_{net} find v({net}) at={9.4 + 1.1 * settled[net] / NS:.6f}n" for net in nets],
+                     [f"{kind}_{net}" for kind in ("end", "limit") for net in nets])
+        captured = all(values[f"end_{net}"] > 0.9 * VDD and values[f"limit_{net}"] >= 0.5 * VDD for net in nets)
+        assert captured is works, (name, margin, values)

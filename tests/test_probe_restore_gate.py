@@ -125,7 +125,7 @@ def test_garbled_or_missing_measurement_fails():
 
 
 def test_probe_exits_nonzero_on_garbled_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "ngspice", lambda folder, deck, program="ngspice": "end_dh = 1.2e-9.3\n")
+    monkeypatch.setattr(bench, "ngspice", lambda folder, deck, *rest: "end_dh = 1.2e-9.3\n")
     assert probe.main(["--corner", "tt", "--build", str(tmp_path)]) != 0
     assert "end_dh" in capsys.readouterr().err
     assert not (tmp_path / "probe_restore_gate" / "summary_tt.txt").exists()

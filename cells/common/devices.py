@@ -33,3 +33,21 @@ def inverter(cell: h.Module, names: tuple, widths: tuple, input: str, output: st
     """Add a static inverter, names and widths given as (pmos, nmos)."""
     mos(cell, names[0], "p", widths[0], output, input, "VDD")
     mos(cell, names[1], "n", widths[1], output, input, "VSS")
+
+
+def add_devices(cell: h.Module, table: tuple, nets: dict = None, prefix: str = ""):
+    """Add the rows of a device table (name, kind, width, drain, gate, source).
+
+    Nets named in nets are connected as mapped and the supplies as they
+    are. Every other net, and every device name, takes the prefix, so the
+    same table can be placed twice in one flat cell.
+    """
+    nets = nets or {}
+
+    def rename(name: str) -> str:
+        if name in ("VDD", "VSS"):
+            return name
+        return nets.get(name, prefix + name)
+
+    for name, kind, width, drain, gate, source in table:
+        mos(cell, prefix + name, kind, width, rename(drain), rename(gate), rename(source))

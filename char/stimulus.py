@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------
+# stimulus.py  Sources, edges and netlist helpers of the characteriser
+# ------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from sim.runner import Corner
+
+NS = 1e-9
+PF = 1e-12
+
+# Straight input ramps, so the 20 % to 80 % slew is 0.6 of the full ramp
+SLEW_SHARE = 0.6
+
+
+class CharError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Wave:
+    """Source that starts at a level and ramps to each level in turn.
+
+    Edge k starts at parameter NAME_tK and lasts NAME_rK, where NAME is
+    timing or else the net, so one deck serves every step of a session
+    and two nets that share timing switch together. A level is 0, 1 or
+    the name of a parameter that holds a voltage.
+    """
+    net: str
+    start: int
+    levels: tuple = ()
+    timing: str = ""
+
+    @property
+    def key(self) -> str:
+        return self.timing or self.net
+
+    def pwl(self, vdd: float) -> str:
+        def volts(level):
+            return f"{{{level}}}" if isinstance(level, str) else f"{level * vdd:g}"
+
+        level = self.start
+        points = [f"0 {volts(level)}"]
+        for number, target in enumerate(self.levels):
+            begin, length = f"{self.key}_t{number}", f"{self.key}_r{number}"
+            points += [f"{{{begin}}} {volts(level)}", f"{{{begin}+{length}}} {volts(target)}"]
+            level = target
+        points.append(f"1 {volts(level)}")
+        return " ".join(points)
+
+    def defaults(self, vdd: float) -> dict:
+        values = {}
+        for number, level in enumerate(self.levels):
+            values[f"{self.key}_t{number}"] = (1 + 10 * number) * NS
+            values[f"{self.key}_r{number}"] = 1 * NS
+            if isinstance(level, str):
+                values[level] = vdd
+        return values
+
+
+def ramp(slew_ns: float) -> float:
+    return slew_ns * NS / SLEW_SHARE
+
+
+def edge(net: str, number: int, middle: float, slew_ns: float) -> dict:
+    """Parameters of edge number of net with its 50 % point at middle."""
+    length = ramp(slew_ns)
+    return {f"{net}_t{number}": middle - length / 2, f"{net}_r{number}": length}
+
+
+def pulse(opening: float, closing: float, slew_ns: float, vdd: float, net: str = "clock", level: str = "peak") -> dict:
+    """Clock pulse with its 50 % points at opening and closing.
+
+    A pulse narrower than the ramp is a triangle that peaks below VDD,
+    with both sides at the slope of the slew.
+    """
+    length = ramp(slew_ns)
+    width = closing - opening
+    if width <= 0:
+        raise CharError(f"pulse of width {width!r}")
+    if width >= length:
+        return {f"{net}_t0": opening - length / 2, f"{net}_r0": length, level: vdd,
+                f"{net}_t1": closing - length / 2, f"{net}_r1": length}
+    side = (length + width) / 2
+    return {f"{net}_t0": opening - length / 2, f"{net}_r0": side, level: vdd * (0.5 + width / (2 * length)),
+            f"{net}_t1": opening - length / 2 + side + 1e-15, f"{net}_r1": side}
+
+
+# ------------------------------------------------------------------------
+# Run folders and energy
+# ------------------------------------------------------------------------
+
+def folder(build: Path, cell: str, corner: Corner, name: str) -> Path:
+    return build / cell / corner.name / name
+
+
+def energy(bench, charge: float, quiet_current: float, length: float, load_pf: float = 0.0) -> float:
+    """Energy in pJ drawn from VDD beyond leakage and a charged load.
+
+    charge is the integral of i(vvdd), which is negative while the supply
+    delivers current.
+    """
+    drawn = -bench.vdd * (charge - quiet_current * length)
+    return (drawn - load_pf * PF * bench.vdd ** 2) / PF
+
+
+# ------------------------------------------------------------------------
+# Netlist of the cell
+# ------------------------------------------------------------------------
+
+def logical_lines(text: str) -> list:
+    """Lines of a SPICE text with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def held_copy(netlist: Path, cell: str, node: str, name: str = "") -> str:
+    """The cell's subcircuit with node brought out as one more port."""
+    lines = netlist.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            lines[number] = line.replace(words[1], name or f"{cell}_held", 1)
+            end = number
+            while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+                end += 1
+            lines[end] += f" {node}"
+            return "\n".join(lines) + "\n"
+    raise CharError(f"{netlist}: no .SUBCKT {cell}")
+
+
+def inner_nets(netlist: Path, cell: str) -> list:
+    """Nets inside the cell's subcircuit that are not ports, in lower case.
+
+    Devices are read as subcircuit calls (X, nodes, model, parameters),
+    MOSFETs (M, four nodes), and two-terminal R and C elements.
+    """
+    lines = logical_lines(netlist.read_text())
+    ports, nets, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            ports = {word.lower() for word in words[2:] if "=" not in word}
+            inside = True
+            continue
+        if not inside:
+            continue
+        if head.startswith(".ends"):
+            break
+        positional = [word for word in words[1:] if "=" not in word]
+        if head[0] == "x":
+            found = positional[:-1]
+        elif head[0] == "m":
+            found = positional[:4]
+        elif head[0] in "rc":
+            found = positional[:2]
+        else:
+            continue
+        nets += [net.lower() for net in found if net.lower() not in ports and net.lower() not in nets]
+    if ports is None:
+        raise CharError(f"{netlist}: no .SUBCKT {cell}")
+    return nets

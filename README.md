@@ -69,14 +69,17 @@ The targets below are available.
 
 ## 5 Area
 
-The table compares sehlat_1 with the kit's latch of the same function, sg13g2_dlhq_1. The sehlat_1 figure is sign-off's sehlat_1.area_um2 from `signoff run signoff/sehcells.toml` on commit b3d8dd3, the first commit with the layout.
+The table compares each cell with the kit's cells of the nearest function. The sehlat_1 figure is sign-off's sehlat_1.area_um2 from `signoff run signoff/sehcells.toml` on commit b3d8dd3, the first commit with the layout, and the sedff_t1_1 figure is sedff_t1_1.area_um2 from a `signoff run --only drc,lvs,lef,abutment,original,pex` on the layout as first committed.
 
 | Cell | Size (um) | Area (um2) | Ratio | Source |
 |---|---|---|---|---|
 | sehlat_1 | 5.28 by 7.56 (11 sites) | 39.92 | 1.29 | sign-off run on b3d8dd3 |
 | sg13g2_dlhq_1 | 8.16 by 3.78 | 30.84 | 1.00 | the kit's LEF |
+| sedff_t1_1 | 24.00 by 7.56 (50 sites) | 181.44 | 2.63 | sign-off run on the first layout |
+| sg13g2_sdfrbp_1 | 18.24 by 3.78 | 68.95 | 1.00 | the kit's LEF |
+| sg13g2_dfrbp_1 | 13.92 by 3.78 | 52.62 | 0.76 | the kit's LEF |
 
-sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the difference goes to the five crossing columns under the VDD rail, which carry D, CK, CKB and DH (twice) between the two halves.
+sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the difference goes to the five crossing columns under the VDD rail, which carry D, CK, CKB and DH (twice) between the two halves. sedff_t1_1 holds 58 devices and uses 24 crossing columns. Its layout leaves much of the lower half empty between 9.5 and 14 um and the upper half above the selector, so a floorplan that packs both halves would come nearer the 27 sites that the architecture estimates for the larger sedff_p2_1.
 
 ## 6 Schematic benches
 
@@ -91,6 +94,7 @@ While the latch stands open, the copy written through a single pass device creep
 
 A retention case that fails and is listed on signoff/pending under sehlat_1:retention:CORNER/CASE is printed as a known miss. An unlisted failure, or a listed case that passes, fails the test.
 
+The flip-flop benches have one command each in benches/ (capture.py, scan_shift.py, release.py, retention.py and scan_hold.py), which exits 0 on a pass, 1 on a failure and 2 on an error. They run on build/schematic/sedff_t1_1.spice at tt and ss in `make test`, and doc/circuits.rst gives their results. The retention command passes a failing case that signoff/pending lists under CELL:retention:CORNER/CASE, as the latch test does. The scan-hold time at ss is reported and gates nothing.
 
 ## 7 Characterisation
 
@@ -113,6 +117,19 @@ The figures are defined as follows.
 A pulse narrower than its ramp is drawn as a triangle at the slope of the slew, so the pulse width at slow slews is the cell's own and not the ramp's. In a held state the DC point is pinned by a source on DH at its rail, whose power is counted, because .nodeset alone let two held states fall to the other bit.
 
 Each grid point of a constraint table starts from the result of the grid point before it, a neighbour in a serpentine order, and a setup also moves by the change in the settled D to Q delay between the two D slews. The search tries the guess less and plus a width that grows with the slew step, steps outwards until a pass and a fail are bracketed, then bisects for at most 6 steps or down to 2 ps, and reports the passing end. A search that has not bracketed its margin within 8 trials stops the characterisation. char/settings.toml holds the grids and search settings. The planned number of steps for one cell at one corner is at most 481, against 562 on the line of architecture Section 9 (9,000 steps for 8 cells at 2 corners), and a unit test fails when it grows past that line.
+
+A flip-flop is characterised the same way, with the figures below in place of the latch's.
+
+| Figure | Definition |
+|---|---|
+| CK to Q, SCO_PDH and SCO_NDH delay, transition and energy | CK rises with CNF low and D opposite to the stored bit, kit's 7 by 7 index |
+| CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell |
+| setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together |
+| setup and hold of CNF | rising CNF only, against the rising CK: setup keeps L while S is written, hold lets Q take the new S within 10 % of its settled delay |
+| pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of a long pulse's delay |
+| leakage | eight states with CNF low, since DH has no DC point while CNF is high |
+
+The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans 839 session steps a corner, over the 562 of the characterisation line, and each step costs 1.2 to 2 s of CPU against 0.35 s for the latch, so `make` runs the characteriser with --over-budget and signoff/pending lists the excess.
 
 The table below gives the figures of the CI run of .ci/run on commit 2e376d2, on 8 cores.
 
