@@ -33,7 +33,7 @@ The floorplan has 30 rows of CoreSite and 15 double rows of SehSite, each double
 
 The first routing run stopped in pin access with DRT-0073 on GATE of 12 of the 16 sehlat_1 instances. GATE was a Metal1 bar 0.16 um tall, 0.18 um above DH, which left no room for the 0.21 um Metal1 landing of a Via1. GATE now ends in a pad of 0.36 by 0.70 um beside the PK2 column, and every instance is reached.
 
-The figures below come from the block stage of .ci/run on a clean clone of commit f11d3ca, on 8 cores while other simulations ran, read by ``python3 block/report.py --work build/block/flow --design sehblock --platform ihp-sg13g2``. Utilisation is low because the core is sized for the power ring.
+The figures below come from the block stage of .ci/run on a clean clone of commit 2b6e423, on 8 cores, read by ``python3 block/report.py --work build/block/flow --design sehblock --platform ihp-sg13g2``. Utilisation is low because the core is sized for the power ring.
 
 .. list-table::
    :header-rows: 1
@@ -42,24 +42,24 @@ The figures below come from the block stage of .ci/run on a clean clone of commi
    * - Figure
      - Value
    * - instances, fill cells aside
-     - 44
+     - 66
    * - sequential cells, 16 sehlat_1 and 8 sedff_t1_1
      - 24
    * - fill cells
-     - 3497
+     - 3056
    * - cell area
-     - 939.9 um2
+     - 2551.1 um2
    * - core area
      - 13553.6 um2
    * - utilisation
-     - 6.9 %
+     - 18.8 %
    * - routed wirelength
-     - 777 um
+     - 2128 um
    * - worst setup slack at 100 MHz, typical corner
-     - 2.992 ns
+     - 3.002 ns
    * - worst hold slack, typical corner
-     - 0.218 ns
+     - 0.230 ns
    * - flow wall time
-     - 115 s
+     - 90 s
 
-Sign-off's routed check passed on this block in the same run: every sehlat_1 instance is the cell as now drawn, the kit's KLayout DRC finds no violation, and LVS matches 464 devices. It leaves out the block's timing, antennas and density. Wirelength and wall time are not fixed from run to run. A run on 4 cores, before the Liberty was characterised again for the new GATE pad, gave 725 um of wire.
+Sign-off's routed check passed on this block in the same run: every instance of sehlat_1 and sedff_t1_1 is the cell as now drawn, the kit's KLayout DRC finds no violation, and LVS matches 1026 devices. It leaves out the block's timing, antennas and density. Wirelength and wall time are not fixed from run to run. With sehlat_1 alone, a run on 4 cores gave 725 um of wire and the CI run on f11d3ca gave 777 um.

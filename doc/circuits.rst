@@ -257,7 +257,7 @@ Q comes from DH through PQ and NQ (1.12 and 0.74). SCO_PDH and SCO_NDH are two i
 3 Schematic benches of sedff_t1_1
 =================================
 
-The benches of benches/ run on build/schematic/sedff_t1_1.spice at tt and ss. The table gives their results from the commands ``benches/capture.py``, ``scan_shift.py``, ``release.py``, ``retention.py`` and ``scan_hold.py`` on the netlist above, run on the working tree of the commit that adds sedff_t1_1's schematic, with no load on Q. Each delay is the slowest of its bench.
+The benches of benches/ run on build/schematic/sedff_t1_1.spice at tt and ss. The table gives their results from the commands ``benches/capture.py``, ``scan_shift.py``, ``release.py``, ``retention.py`` and ``scan_hold.py`` on the netlist above, run on the schematic that commit 2b6e423 writes, with no load on Q. Each delay is the slowest of its bench.
 
 .. list-table::
    :header-rows: 1

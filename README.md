@@ -13,7 +13,7 @@ make test
 
 `make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, extracts each layout with `signoff extract`, characterises the extracted netlists, writes the Liberty files, Verilog models and datasheets, and routes the block of Section 8. It rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
 
-CI runs .ci/run on a clean clone. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation and the block as stages of their own. It prints the wall and CPU time of each stage and ends with signoff/pending.
+CI runs .ci/run on a clean clone, which took 1581 s on 8 cores on commit 2b6e423. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation and the block as stages of their own. It prints the wall and CPU time of each stage and ends with signoff/pending.
 
 ## 2 Tools
 
@@ -83,7 +83,7 @@ sehlat_1 holds 20 devices against 18 in sg13g2_dlhq_1. The rest of the differenc
 
 ## 6 Schematic benches
 
-Before a cell is drawn, its schematic passes the capture and retention benches of benches/bench.py at tt and ss, and `make test` runs both. The retention bench stops the clock at each level for 5 us with 1 nA on each storage node (PDH, NDH and DH) in its strike direction, and fails when a node moves more than 20 % of VDD or Q changes. Each bit is written over a previous 0 and 1, with a short setup, with a short pulse, at power-up, and after the latch has stood open since the operating point. The table gives the smallest margin of sehlat_1 over all cases, from `benches/bench.py retention build/schematic/sehlat_1.spice` on the commit that added the long-open cases.
+Before a cell is drawn, its schematic passes the capture and retention benches of benches/bench.py at tt and ss, and `make test` runs both. The retention bench stops the clock at each level for 5 us with 1 nA on each storage node (PDH, NDH and DH) in its strike direction, and fails when a node moves more than 20 % of VDD or Q changes. Each bit is written over a previous 0 and 1, with a short setup, with a short pulse, at power-up, and after the latch has stood open since the operating point. The table gives the smallest margin of sehlat_1 over all cases, from `benches/bench.py retention build/schematic/sehlat_1.spice` on commit f7eb95b, which added the long-open cases.
 
 | Corner | Limit (mV) | Margin (mV) | Case and node |
 |---|---|---|---|
@@ -139,6 +139,15 @@ The table below gives the figures of the CI run of .ci/run on commit 2e376d2, on
 | mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.64 % to +0.31 % | -4.60 % to -0.15 % |
 
 The two corners took 45.1 s of wall time and 328.4 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.6 % below ngspice, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs, and passes all 43 items at tt and ss in that run.
+
+With sedff_t1_1 the CI run of .ci/run on commit 2b6e423, on 8 cores, gave the figures below for the flip-flop. The whole characterisation of both cells at both corners took 663.4 s of wall time and 3613.4 s of ngspice CPU time, against 45.1 s and 328.4 s for sehlat_1 alone.
+
+| Figure of sedff_t1_1 | tt | ss |
+|---|---|---|
+| steps | 836 | 837 |
+| mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -10.04 % to +2.24 % | -10.68 % to +2.13 % |
+
+The largest mid-point errors are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the kit's index between its points. Sign-off's arcs check passes all 155 items of both cells at tt and ss in that run.
 
 ## 8 Routed block
 
