@@ -534,13 +534,8 @@ BENCH_TABLE = {
 }
 
 
-def run_bench(bench: str, netlist: Path, cell: str, corner_names: list, build: Path = BUILD,
-              jobs: int = POOL_SIZE, program: str = "ngspice", echo=print) -> dict:
-    """Run one bench and return per-run verdicts, printed through echo."""
-    if bench not in BENCH_TABLE:
-        raise BenchError(f"unknown bench {bench}")
-    if cell not in LATCHES:
-        raise BenchError(f"no bench setup for cell {cell}")
+def bench_inputs(netlist: Path, corner_names: list) -> tuple:
+    """The netlist as a path and the named corners, or BenchError."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} not found")
@@ -548,9 +543,20 @@ def run_bench(bench: str, netlist: Path, cell: str, corner_names: list, build: P
     unknown = [name for name in corner_names if name not in corners]
     if unknown:
         raise BenchError(f"unknown corner {', '.join(unknown)}")
+    return netlist, [corners[name] for name in corner_names]
+
+
+def run_bench(bench: str, netlist: Path, cell: str, corner_names: list, build: Path = BUILD,
+              jobs: int = POOL_SIZE, program: str = "ngspice", echo=print) -> dict:
+    """Run one bench and return per-run verdicts, printed through echo."""
+    if bench not in BENCH_TABLE:
+        raise BenchError(f"unknown bench {bench}")
+    if cell not in LATCHES:
+        raise BenchError(f"no bench setup for cell {cell}")
+    netlist, corners = bench_inputs(netlist, corner_names)
 
     make_runs, judge = BENCH_TABLE[bench]
-    runs = make_runs(netlist, cell, [corners[name] for name in corner_names])
+    runs = make_runs(netlist, cell, corners)
     results = execute_all(runs, build, jobs, program)
 
     report = {"bench": bench, "cell": cell, "runs": [], "passed": True, "margins": {}}

@@ -8,8 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bench import (BUILD, LATCHES, POLARITY, POOL_SIZE, BenchError, Corner, Run, execute_all, instance_line,
-                   load_corners, logic_level, models_path, nanoseconds, pwl, render, run_bench)
+from bench import (BUILD, LATCHES, POLARITY, POOL_SIZE, BenchError, Corner, Run, bench_inputs, execute_all,
+                   instance_line, logic_level, models_path, nanoseconds, pwl, render, run_bench)
 
 # ------------------------------------------------------------------------
 # Cells
@@ -260,15 +260,9 @@ def run_flipflop(bench: str, make_runs, judge, netlist: Path, cell: str, corner_
     """Run one flip-flop bench and return per-run verdicts, printed through echo."""
     if cell not in FLIPFLOPS:
         raise BenchError(f"no flip-flop bench setup for cell {cell}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} not found")
-    corners = load_corners()
-    unknown = [name for name in corner_names if name not in corners]
-    if unknown:
-        raise BenchError(f"unknown corner {', '.join(unknown)}")
+    netlist, corners = bench_inputs(netlist, corner_names)
 
-    runs = make_runs(netlist, cell, [corners[name] for name in corner_names])
+    runs = make_runs(netlist, cell, corners)
     results = execute_all(runs, build, jobs)
 
     report = {"bench": bench, "cell": cell, "runs": [], "passed": True, "lines": []}
