@@ -119,7 +119,7 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/sehcell
 # keeps all cores busy.
 $(RESULTS): $(EXTRACTED) $(CHAR_SOURCES)
 	mkdir -p $(@D)
-# The flip-flops plan more session steps than the line of architecture
+# Both kinds of cell plan more session steps than the line of architecture
 # Section 9, which signoff/pending lists, so the run is let past it.
 	$(PYTHON) char/characterise.py $(CELLS) $(CORNERS:%=--corner %) --build $(@D) --over-budget
 	touch $@

@@ -8,6 +8,7 @@ import resource
 import sys
 import time
 import tomllib
+from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,8 +18,9 @@ if str(ROOT) not in sys.path:
 
 from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 from char import flipflop  # noqa: E402
-from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest  # noqa: E402
-from char.stimulus import NS, PF, CharError, Wave, edge, energy, folder, held_copy, pulse, ramp  # noqa: E402
+from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest  # noqa: E402
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, energy, folder, held_copy, pulse,  # noqa: E402
+                           ramp, slower)
 from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
                         ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
 from sim.session import Session  # noqa: E402
@@ -125,17 +127,36 @@ class Bench:
 # ------------------------------------------------------------------------
 
 def settle(bench: Bench, build: Path, data: int, stored: int) -> dict:
-    """Node voltages after a real write of stored, closing, and D set to data.
+    """Node voltages of the closed latch a few ns after a real write of stored.
 
-    These start every session from a held state by .ic, at the levels
-    that a write leaves, which differ from the DC solution on the nodes
-    written through one pass device.
+    The open latch takes the other bit from its DC point, D writes
+    stored at 0.5 ns, GATE closes at 2 ns, D goes to data at 3 ns, and
+    the nodes are read at 8 ns. These start the fresh sessions by .ic,
+    at the levels that a write leaves, which differ from the DC solution
+    on the nodes written through one pass device.
     """
     name = f"settle_{data}_{stored}"
-    waves = [Wave("data", stored, (data,)), Wave("clock", 1, (0,))]
-    parameters = edge("clock", 0, 1 * NS, 0.0186) | edge("data", 0, 3 * NS, 0.0186)
-    tail = [f".meas tran {node} find v(xdut.{node}) at=8n" for node in HELD_NODES]
-    tail += [".meas tran qend find v(q) at=8n", ".tran 10p 8n 0 100p"]
+    waves = [Wave("data", 1 - stored, (stored, data)), Wave("clock", 1, (0,))]
+    parameters = (edge("data", 0, 0.5 * NS, 0.0186) | edge("clock", 0, 2 * NS, 0.0186)
+                  | edge("data", 1, 3 * NS, 0.0186))
+    return snapshot(bench, build, name, waves, parameters, 8 * NS, stored)
+
+
+def opened(bench: Bench, build: Path, data: int) -> dict:
+    """Node voltages of the open latch 2 ns after D wrote data over the other bit.
+
+    These start the fresh constraint sessions and the GATE edge pairs,
+    which open with the latch open.
+    """
+    name = f"opened_{data}"
+    waves = [Wave("data", 1 - data, (data,)), Wave("clock", 1)]
+    return snapshot(bench, build, name, waves, edge("data", 0, 1 * NS, 0.0186), 3 * NS, data)
+
+
+def snapshot(bench: Bench, build: Path, name: str, waves: list, parameters: dict, at: float, stored: int) -> dict:
+    """HELD_NODES at time at of a run, which must leave Q at stored."""
+    tail = [f".meas tran {node} find v(xdut.{node}) at={at:.6g}" for node in HELD_NODES]
+    tail += [f".meas tran qend find v(q) at={at:.6g}", f".tran 10p {at + 0.2 * NS:.6g} 0 100p"]
     deck = bench.deck(name, waves, values=parameters, tail=tail)
     run_folder = folder(build, bench.cell, bench.corner, name)
     deck_path = write_deck(run_folder, deck)
@@ -145,74 +166,137 @@ def settle(bench: Bench, build: Path, data: int, stored: int) -> dict:
     return measured
 
 
+def rest(bench: Bench, build: Path, fresh: dict) -> dict:
+    """HELD_NODES of each closed state (data, stored) at its DC point.
+
+    DH is pinned at its rail with .nodeset elsewhere at the levels of a
+    real write; PDH and NDH then sit where they stop moving.
+    """
+    run_folder = prepare_folder(folder(build, bench.cell, bench.corner, "rest"))
+    (run_folder / "held.spice").write_text(held_copy(bench.netlist, bench.cell, "dh"))
+    lines = [f"* {bench.cell} rested states at {bench.corner.name}, {bench.vdd:g} V, {bench.corner.temp:g} C",
+             f".lib {models_path()} {bench.corner.section}",
+             f".include {bench.netlist.resolve()}",
+             f".include {(run_folder / 'held.spice').resolve()}",
+             f".temp {bench.corner.temp:g}", ".option klu abstol=1e-12 vntol=1e-7 itl1=1000"]
+    states = list(fresh)
+    names = []
+    for number, (data, stored) in enumerate(states):
+        instance = instance_line(bench.netlist, bench.cell, bench.nets()).rsplit(" ", 1)[0] + f" dh {bench.cell}_held"
+        lines += [f".subckt state{number}", instance, f"vvdd vdd 0 {bench.vdd:g}", "vvss vss 0 0",
+                  f"vdata data 0 {data * bench.vdd:g}", "vclock clock 0 0", f"vpin dh 0 {(1 - stored) * bench.vdd:g}",
+                  ".ends", f"x{number} state{number}"]
+        nodes = {node: value for node, value in fresh[(data, stored)].items() if node != "dh"}
+        lines.append(".nodeset " + " ".join(f"v(x{number}.xdut.{node})={value:.6g}" for node, value in nodes.items())
+                     + f" v(x{number}.q)={stored * bench.vdd:g}")
+    lines += [".control", "op"]
+    for number, _ in enumerate(states):
+        for node in HELD_NODES + ("q",):
+            if node != "dh":
+                where = f"x{number}.xdut.{node}" if node != "q" else f"x{number}.q"
+                lines += [f"let s{number}_{node} = v({where})", f"print s{number}_{node}"]
+                names.append(f"s{number}_{node}")
+    lines += ["quit", ".endc", ".end"]
+    measured = parse_measurements(ngspice(run_folder, write_deck(run_folder, "\n".join(lines) + "\n")), names)
+    found = {}
+    for number, (data, stored) in enumerate(states):
+        if logic_level(measured[f"s{number}_q"], bench.vdd) != stored:
+            raise CharError(f"{bench.cell} {bench.corner.name} rested state {data} {stored}: Q is not {stored}")
+        found[(data, stored)] = {node: (1 - stored) * bench.vdd if node == "dh" else measured[f"s{number}_{node}"]
+                                 for node in HELD_NODES}
+    return found
+
+
 # ------------------------------------------------------------------------
 # Delay tables
 # ------------------------------------------------------------------------
 
-def delay_table(bench: Bench, build: Path, related: str, held: dict) -> dict:
-    """Q delay, transition and energy tables from D or from GATE.
+def delay_rows(bench: Bench, build: Path, related: str, first_up: bool, held: dict | None, leakage_pw: float) -> tuple:
+    """Rows of Q delay, transition and energy from D or from GATE, in one order of edges.
 
-    From D the latch is open and D rises then falls. From GATE the latch
-    holds 0 with D high, opens (Q rises), closes, D falls, and it opens
-    again (Q falls).
+    From D the latch is open from its DC point, and D moves to the other
+    level and back. From GATE the latch holds the bit opposite to D from
+    held, opens, closes, D turns round, and it opens again. first_up
+    says whether Q rises on the first edge. The first edge writes over a
+    rested bit, the second over a bit written one window before.
     """
     index = bench.settings["index"]
     points = [(slew, load) for slew in index["slew"] for load in index["load"]]
     points.append((bench.settings["midpoint"]["slew"], bench.settings["midpoint"]["load"]))
+    low = 0 if first_up else 1
     if related == "data":
-        waves = [Wave("data", 0, (1, 0)), Wave("clock", 1)]
-        state = None
+        waves = [Wave("data", low, (1 - low, low)), Wave("clock", 1)]
     else:
-        waves = [Wave("data", 1, (0,)), Wave("clock", 0, (1, 0, 1))]
-        state = held
+        waves = [Wave("data", 1 - low, (low,)), Wave("clock", 0, (1, 0, 1))]
+    first_way, second_way = ("rise", "fall") if first_up else ("fall", "rise")
     lead = bench.settings["simulator"]["lead"] * NS
 
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, f"{related}_to_q"), bench.deck(f"{related} to Q", waves, state)) as session:
+    with Session(folder(build, bench.cell, bench.corner, f"{related}_to_q_{first_way}_first"),
+                 bench.deck(f"{related} to Q, {first_way} first", waves, held)) as session:
         for slew, load in points:
             window = bench.window(slew, load)
             first = lead + ramp(slew) / 2
             if related == "data":
                 second = first + window
                 parameters = edge("data", 0, first, slew) | edge("data", 1, second, slew)
-                rise_edges, fall_edges = ("rise=1", "rise=1"), ("fall=1", "fall=1")
-                stop = second + window
-                fall_start = second - ramp(slew) / 2
+                edges = ((f"{first_way}=1", f"{first_way}=1"), (f"{second_way}=1", f"{second_way}=1"))
             else:
                 close, change = first + window, first + window + 0.5 * NS
                 second = change + 0.5 * NS + ramp(slew) / 2
                 parameters = (edge("clock", 0, first, slew) | edge("clock", 1, close, 0.0186)
                               | edge("clock", 2, second, slew) | edge("data", 0, change, 0.0186))
-                rise_edges, fall_edges = ("rise=1", "rise=1"), ("rise=2", "fall=1")
-                stop = second + window
-                fall_start = second - ramp(slew) / 2
-            rise_start = first - ramp(slew) / 2
-            rise_end = rise_start + window
+                edges = (("rise=1", f"{first_way}=1"), ("rise=2", f"{second_way}=1"))
+            stop = second + window
+            first_start, second_start = first - ramp(slew) / 2, second - ramp(slew) / 2
+            first_end = first_start + window
             parameters["load"] = load * PF
             measures = [
-                bench.delay("delay_rise", related, *rise_edges),
-                bench.delay("delay_fall", related, *fall_edges),
+                bench.delay("delay_first", related, *edges[0]),
+                bench.delay("delay_second", related, *edges[1]),
                 bench.transition("slew_rise", "rise=1"),
                 bench.transition("slew_fall", "fall=1"),
-                f"meas tran quiet_rise find i(vvdd) at={0.5 * rise_start:.6g}",
-                f"meas tran quiet_fall find i(vvdd) at={fall_start - 0.05 * NS:.6g}",
-                f"meas tran charge_rise integ i(vvdd) from={rise_start:.6g} to={rise_end:.6g}",
-                f"meas tran charge_fall integ i(vvdd) from={fall_start:.6g} to={stop:.6g}",
-                f"meas tran pin_rise integ i(v{related}) from={rise_start:.6g} to={rise_end:.6g}",
-                f"meas tran pin_fall integ i(v{related}) from={fall_start:.6g} to={stop:.6g}",
+                f"meas tran charge_first integ i(vvdd) from={first_start:.6g} to={first_end:.6g}",
+                f"meas tran charge_second integ i(vvdd) from={second_start:.6g} to={stop:.6g}",
+                f"meas tran pin_first integ i(v{related}) from={first_start:.6g} to={first_end:.6g}",
+                f"meas tran pin_second integ i(v{related}) from={second_start:.6g} to={stop:.6g}",
             ]
             values = session.step(parameters, bench.analysis(window, stop), measures)
+            charged = {"rise": load, "fall": 0.0}
+            pins = {first_way: values["pin_first"], second_way: values["pin_second"]}
             rows.append({
                 "slew": slew, "load": load,
-                "cell_rise": values["delay_rise"] / NS, "cell_fall": values["delay_fall"] / NS,
+                f"cell_{first_way}": values["delay_first"] / NS, f"cell_{second_way}": values["delay_second"] / NS,
                 "rise_transition": values["slew_rise"] / NS, "fall_transition": values["slew_fall"] / NS,
-                "rise_power": energy(bench, values["charge_rise"], values["quiet_rise"], rise_end - rise_start, load),
-                "fall_power": energy(bench, values["charge_fall"], values["quiet_fall"], stop - fall_start),
-                "pin_rise": -values["pin_rise"] / bench.vdd / PF,
-                "pin_fall": values["pin_fall"] / bench.vdd / PF,
+                f"{first_way}_power": energy(bench, values["charge_first"], leakage_pw, first_end - first_start,
+                                             charged[first_way]),
+                f"{second_way}_power": energy(bench, values["charge_second"], leakage_pw, stop - second_start,
+                                              charged[second_way]),
+                "pin_rise": -pins["rise"] / bench.vdd / PF,
+                "pin_fall": pins["fall"] / bench.vdd / PF,
             })
         steps = session.steps
+    return rows, steps
 
+
+def delay_table(bench: Bench, build: Path, related: str, held: dict, leakage_pw: float) -> dict:
+    """Q delay, transition and energy tables from D or from GATE.
+
+    Each table point is the slower delay and transition and the larger
+    energy of two sessions in opposite orders of edges, so that each Q
+    edge is taken over a rested bit and over one written a window
+    before. held maps the bit that Q holds to the rested nodes of the
+    GATE sessions; the D sessions start from the open latch's DC point.
+    """
+    index = bench.settings["index"]
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    found, steps = [], 0
+    for first_up in (True, False):
+        nodes = None if related == "data" else held[0 if first_up else 1]
+        rows, taken = delay_rows(bench, build, related, first_up, nodes, leakage_pw)
+        found.append(rows)
+        steps += taken
+    rows = [slower(list(point), keys) for point in zip(*found)]
     for row in rows:
         for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if not row[key] > 0:
@@ -220,7 +304,7 @@ def delay_table(bench: Bench, build: Path, related: str, held: dict) -> dict:
                                 f"at slew {row['slew']} load {row['load']}")
     midpoint = rows.pop()
     tables = {}
-    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+    for key in keys:
         tables[key] = [[row[key] for row in rows[start:start + len(index["load"])]]
                        for start in range(0, len(rows), len(index["load"]))]
     check = {}
@@ -230,8 +314,9 @@ def delay_table(bench: Bench, build: Path, related: str, held: dict) -> dict:
                       "error_pct": 100 * (table - midpoint[key]) / midpoint[key]}
     result = {"related": related, "tables": tables, "midpoint": check, "steps": steps}
     if related == "data":
-        light = [row for row in rows if row["load"] == index["load"][0]]
-        result["pin"] = {"rise": [row["pin_rise"] for row in light], "fall": [row["pin_fall"] for row in light]}
+        light = [[row for row in history if row["load"] == index["load"][0]] for history in found]
+        result["pin"] = {way: [row[f"pin_{way}"] for rows_of in light for row in rows_of[:len(index["slew"])]]
+                         for way in ("rise", "fall")}
     return result
 
 
@@ -239,13 +324,16 @@ def delay_table(bench: Bench, build: Path, related: str, held: dict) -> dict:
 # Constraints
 # ------------------------------------------------------------------------
 
-def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> dict:
+def constraint_table(bench: Bench, build: Path, kind: str, direction: str, opened: dict) -> dict:
     """Setup or hold of a rising or falling D against the closing GATE edge.
 
     setup: D moves before GATE falls by the margin, and Q must take the
     new level with a D to Q delay at most pushout above its settled value.
     hold: D moves after GATE falls by the margin, and Q must keep the old
-    level, never moving more than glitch of VDD towards the new one.
+    level, never moving more than glitch of VDD towards the new one. A
+    margin must pass from the open latch's DC point (rested) and from
+    opened, the nodes just after the open latch took D's first level
+    (fresh), each against its own settled delay.
     """
     constraint = bench.settings["constraint"]
     slews = bench.settings["index"]["constraint_slew"]
@@ -256,14 +344,18 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
     waves = [Wave("data", start, (1 - start,)), Wave("clock", 1, (0,))]
     final = 1 - start if kind == "setup" else start
     edges = f"{direction}=1"
+    starts = {"fresh": opened[start], "rested": None}
 
     results = [[None] * len(slews) for _ in slews]
     trials = [[None] * len(slews) for _ in slews]
-    settled = {}
-    with Session(folder(build, bench.cell, bench.corner, f"{kind}_{direction}"),
-                 bench.deck(f"{kind} of a {direction}", waves)) as session:
+    settled = {history: {} for history in HISTORIES}
+    with ExitStack() as stack:
+        sessions = {history: stack.enter_context(Session(
+            folder(build, bench.cell, bench.corner, f"{kind}_{direction}_{history}"),
+            bench.deck(f"{kind} of a {direction} from a {history} start", waves, starts[history])))
+            for history in HISTORIES}
 
-        def run(data_slew: float, clock_slew: float, margin: float) -> dict:
+        def run(history: str, data_slew: float, clock_slew: float, margin: float) -> dict:
             if kind == "setup":
                 data_middle = lead
                 clock_middle = lead + margin * NS
@@ -279,14 +371,14 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
             if kind == "setup":
                 measures.append(bench.delay("delay", "data", edges, edges))
                 optional = ("delay",)
-            return session.step(parameters, bench.analysis(hold_window, stop), measures, optional)
+            return sessions[history].step(parameters, bench.analysis(hold_window, stop), measures, optional)
 
-        def passes(data_slew: float, clock_slew: float, margin: float) -> bool:
-            values = run(data_slew, clock_slew, margin)
+        def passes(history: str, data_slew: float, clock_slew: float, margin: float) -> bool:
+            values = run(history, data_slew, clock_slew, margin)
             if logic_level(values["qend"], bench.vdd) != final:
                 return False
             if kind == "setup":
-                limit = (1 + constraint["pushout"]) * settled[data_slew]
+                limit = (1 + constraint["pushout"]) * settled[history][data_slew]
                 return values["delay"] is not None and values["delay"] <= limit
             moved = values["qhigh"] if final == 0 else bench.vdd - values["qlow"]
             return moved <= constraint["glitch"] * bench.vdd
@@ -294,11 +386,13 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
         previous = None
         for row, column in serpentine(len(slews), len(slews)):
             data_slew, clock_slew = slews[row], slews[column]
-            if kind == "setup" and data_slew not in settled:
-                values = run(data_slew, clock_slew, 1.0 + 2 * ramp(max(slews)) / NS)
-                if values["delay"] is None or logic_level(values["qend"], bench.vdd) != final:
-                    raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction}: no settled delay at slew {data_slew}")
-                settled[data_slew] = values["delay"]
+            for history in HISTORIES:
+                if kind == "setup" and data_slew not in settled[history]:
+                    values = run(history, data_slew, clock_slew, 1.0 + 2 * ramp(max(slews)) / NS)
+                    if values["delay"] is None or logic_level(values["qend"], bench.vdd) != final:
+                        raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction}: no settled delay at "
+                                        f"slew {data_slew} from a {history} start")
+                    settled[history][data_slew] = values["delay"]
 
             # Start from the neighbour; a setup moves with the settled delay
             if previous is None:
@@ -307,30 +401,33 @@ def constraint_table(bench: Bench, build: Path, kind: str, direction: str) -> di
                 last_row, last_column = previous
                 guess = results[last_row][last_column]
                 if kind == "setup":
-                    guess += (settled[data_slew] - settled[slews[last_row]]) / NS
+                    guess += (settled[HISTORIES[0]][data_slew] - settled[HISTORIES[0]][slews[last_row]]) / NS
                 width = constraint["width"] + constraint["width_per_slew"] * (
                     abs(data_slew - slews[last_row]) + abs(clock_slew - slews[last_column]))
 
-            search = Search(lambda margin: passes(data_slew, clock_slew, margin),
-                            constraint["steps"], constraint["resolution"])
+            searches = [lambda margin, history=history: passes(history, data_slew, clock_slew, margin)
+                        for history in HISTORIES]
             try:
-                results[row][column] = search.run(guess, width)
+                results[row][column], found = bounded(searches, guess, width, constraint["walk"],
+                                                      constraint["resolution"])
             except SearchError as error:
                 raise CharError(f"{bench.cell} {bench.corner.name} {kind} {direction} at slews D {data_slew} "
                                 f"GATE {clock_slew}: {error}") from None
-            trials[row][column] = search.trials
+            trials[row][column] = dict(zip(HISTORIES, found))
             previous = (row, column)
-        steps = session.steps
+        steps = sum(session.steps for session in sessions.values())
 
     return {"kind": kind, "direction": direction, "table": results, "trials": trials, "steps": steps,
-            "settled": {str(slew): delay / NS for slew, delay in settled.items()}}
+            "settled": {history: {str(slew): delay / NS for slew, delay in delays.items()}
+                        for history, delays in settled.items()}}
 
 
 def pulse_width(bench: Bench, build: Path, stored: int, held: dict) -> dict:
     """Shortest high pulse on GATE that writes D over the held bit.
 
-    The write must give a GATE to Q delay at most pushout above the one
-    of a long pulse.
+    held maps each history to the nodes of the closed latch holding
+    stored. The write must give a GATE to Q delay at most pushout above
+    the one of a long pulse from the same start, from both starts.
     """
     constraint = bench.settings["constraint"]
     slews = bench.settings["index"]["constraint_slew"]
@@ -341,101 +438,121 @@ def pulse_width(bench: Bench, build: Path, stored: int, held: dict) -> dict:
     waves = [Wave("data", data), Wave("clock", 0, ("peak", 0))]
     target = "rise=1" if data else "fall=1"
 
-    results, trials, settled = [], [], {}
-    with Session(folder(build, bench.cell, bench.corner, f"pulse_{stored}"), bench.deck(f"pulse over {stored}", waves, held)) as session:
+    results, trials = [], []
+    settled = {history: {} for history in HISTORIES}
+    with ExitStack() as stack:
+        sessions = {history: stack.enter_context(Session(
+            folder(build, bench.cell, bench.corner, f"pulse_{stored}_{history}"),
+            bench.deck(f"pulse over {stored} from a {history} start", waves, held[history])))
+            for history in HISTORIES}
 
-        def run(slew: float, width: float) -> dict:
+        def run(history: str, slew: float, width: float) -> dict:
             opening = lead
             closing = lead + width * NS
             stop = closing + ramp(slew) + hold_window
             parameters = pulse(opening, closing, slew, bench.vdd)
             measures = [f"meas tran qend find v(q) at={stop - 1e-12:.6g}", bench.delay("delay", "clock", "rise=1", target)]
-            return session.step(parameters, bench.analysis(hold_window, stop), measures, ("delay",))
+            return sessions[history].step(parameters, bench.analysis(hold_window, stop), measures, ("delay",))
 
-        def passes(slew: float, width: float) -> bool:
+        def passes(history: str, slew: float, width: float) -> bool:
             if width <= 0:
                 return False
-            values = run(slew, width)
+            values = run(history, slew, width)
             return (logic_level(values["qend"], bench.vdd) == data and values["delay"] is not None
-                    and values["delay"] <= (1 + constraint["pushout"]) * settled[slew])
+                    and values["delay"] <= (1 + constraint["pushout"]) * settled[history][slew])
 
         previous = None
         for slew in slews:
-            values = run(slew, 1.0 + 2 * ramp(slew) / NS)
-            if values["delay"] is None or logic_level(values["qend"], bench.vdd) != data:
-                raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored}: no settled write at slew {slew}")
-            settled[slew] = values["delay"]
+            for history in HISTORIES:
+                values = run(history, slew, 1.0 + 2 * ramp(slew) / NS)
+                if values["delay"] is None or logic_level(values["qend"], bench.vdd) != data:
+                    raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored}: no settled write at slew "
+                                    f"{slew} from a {history} start")
+                settled[history][slew] = values["delay"]
             if previous is None:
                 guess, width = constraint["pulse_guess"], constraint["width"]
             else:
-                guess = previous[0] + (settled[slew] - settled[previous[1]]) / NS
+                first = HISTORIES[0]
+                guess = previous[0] + (settled[first][slew] - settled[first][previous[1]]) / NS
                 width = constraint["width"] + constraint["width_per_slew"] * abs(slew - previous[1])
-            search = Search(lambda margin: passes(slew, margin), constraint["steps"], constraint["resolution"])
+            searches = [lambda margin, history=history: passes(history, slew, margin) for history in HISTORIES]
             try:
-                results.append(search.run(guess, width))
+                found, found_trials = bounded(searches, guess, width, constraint["walk"], constraint["resolution"])
             except SearchError as error:
                 raise CharError(f"{bench.cell} {bench.corner.name} pulse over {stored} at slew {slew}: {error}") from None
-            trials.append(search.trials)
-            previous = (results[-1], slew)
-        steps = session.steps
+            results.append(found)
+            trials.append(dict(zip(HISTORIES, found_trials)))
+            previous = (found, slew)
+        steps = sum(session.steps for session in sessions.values())
     return {"stored": stored, "table": results, "trials": trials, "steps": steps,
-            "settled": {str(slew): delay / NS for slew, delay in settled.items()}}
+            "settled": {history: {str(slew): delay / NS for slew, delay in delays.items()}
+                        for history, delays in settled.items()}}
 
 
 # ------------------------------------------------------------------------
 # Pins: capacitance and hidden energy
 # ------------------------------------------------------------------------
 
-def passive(bench: Bench, build: Path, pin: str, level: int, held: dict | None) -> dict:
+def passive(bench: Bench, build: Path, pin: str, level: int, held: dict, leakage_pw: float) -> dict:
     """Charge and energy of a pin edge pair that leaves Q unchanged.
 
     D toggles while the latch holds level. GATE closes and opens again
-    with D equal to Q at level.
+    with D equal to Q at level. held maps each history to its start: the
+    closed latch for D, the open latch for GATE, where the rested start
+    is the DC point. The energy is the larger of the two starts, and
+    each start gives its own pin charges.
     """
     slews = bench.settings["index"]["slew"]
     lead = bench.settings["simulator"]["lead"] * NS
     if pin == "data":
         waves = [Wave("data", level, (1 - level, level)), Wave("clock", 0)]
-        state = held
     else:
         waves = [Wave("data", level), Wave("clock", 1, (0, 1))]
-        state = None
+    # The first edge of D at level 0 rises; GATE starts high, so its first edge falls
+    rising_first = (pin == "data" and level == 0)
+    found, steps = {}, 0
+    for history in HISTORIES:
+        rows = []
+        with Session(folder(build, bench.cell, bench.corner, f"passive_{pin}_{level}_{history}"),
+                     bench.deck(f"{pin} edges at {level} from a {history} start", waves, held[history])) as session:
+            for slew in slews:
+                window = bench.window(slew, 0.0)
+                first = lead + ramp(slew) / 2
+                second = first + window
+                stop = second + window
+                starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
+                parameters = edge(pin, 0, first, slew) | edge(pin, 1, second, slew)
+                measures = [
+                    f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
+                    f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
+                    f"meas tran pin_first integ i(v{pin}) from={starts[0]:.6g} to={starts[1]:.6g}",
+                    f"meas tran pin_second integ i(v{pin}) from={starts[1]:.6g} to={stop:.6g}",
+                    f"meas tran qlow min v(q) from={starts[0]:.6g} to={stop:.6g}",
+                    f"meas tran qhigh max v(q) from={starts[0]:.6g} to={stop:.6g}",
+                ]
+                values = session.step(parameters, bench.analysis(window, stop), measures)
+                if max(abs(values["qhigh"] - level * bench.vdd), abs(values["qlow"] - level * bench.vdd)) > 0.5 * bench.vdd:
+                    raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level} from a {history} "
+                                    f"start: Q moved")
+                first_energy = energy(bench, values["supply_first"], leakage_pw, starts[1] - starts[0])
+                second_energy = energy(bench, values["supply_second"], leakage_pw, stop - starts[1])
+                first_charge = values["pin_first"] / bench.vdd / PF
+                second_charge = values["pin_second"] / bench.vdd / PF
+                rows.append({
+                    "slew": slew,
+                    "rise_power": first_energy if rising_first else second_energy,
+                    "fall_power": second_energy if rising_first else first_energy,
+                    "rise_capacitance": -(first_charge if rising_first else second_charge),
+                    "fall_capacitance": second_charge if rising_first else first_charge,
+                })
+            steps += session.steps
+        found[history] = rows
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, f"passive_{pin}_{level}"),
-                 bench.deck(f"{pin} edges at {level}", waves, state)) as session:
-        for slew in slews:
-            window = bench.window(slew, 0.0)
-            first = lead + ramp(slew) / 2
-            second = first + window
-            stop = second + window
-            starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
-            parameters = edge(pin, 0, first, slew) | edge(pin, 1, second, slew)
-            measures = [
-                f"meas tran quiet find i(vvdd) at={0.5 * starts[0]:.6g}",
-                f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
-                f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
-                f"meas tran pin_first integ i(v{pin}) from={starts[0]:.6g} to={starts[1]:.6g}",
-                f"meas tran pin_second integ i(v{pin}) from={starts[1]:.6g} to={stop:.6g}",
-                f"meas tran qlow min v(q) from={starts[0]:.6g} to={stop:.6g}",
-                f"meas tran qhigh max v(q) from={starts[0]:.6g} to={stop:.6g}",
-            ]
-            values = session.step(parameters, bench.analysis(window, stop), measures)
-            if max(abs(values["qhigh"] - level * bench.vdd), abs(values["qlow"] - level * bench.vdd)) > 0.5 * bench.vdd:
-                raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level}: Q moved")
-            first_energy = energy(bench, values["supply_first"], values["quiet"], starts[1] - starts[0])
-            second_energy = energy(bench, values["supply_second"], values["quiet"], stop - starts[1])
-            first_charge = values["pin_first"] / bench.vdd / PF
-            second_charge = values["pin_second"] / bench.vdd / PF
-            # The first edge of D at level 0 rises; GATE starts high, so its first edge falls
-            rising_first = (pin == "data" and level == 0)
-            rows.append({
-                "slew": slew,
-                "rise_power": first_energy if rising_first else second_energy,
-                "fall_power": second_energy if rising_first else first_energy,
-                "rise_capacitance": -(first_charge if rising_first else second_charge),
-                "fall_capacitance": second_charge if rising_first else first_charge,
-            })
-        steps = session.steps
+    for points in zip(*(found[history] for history in HISTORIES)):
+        row = slower(list(points), ("rise_power", "fall_power"))
+        row["rise_capacitance"] = [point["rise_capacitance"] for point in points]
+        row["fall_capacitance"] = [point["fall_capacitance"] for point in points]
+        rows.append(row)
     return {"pin": pin, "level": level, "rows": rows, "steps": steps}
 
 
@@ -503,19 +620,38 @@ def leakage(bench: Bench, build: Path, held: dict) -> dict:
 # ------------------------------------------------------------------------
 
 def planned_steps(settings: dict) -> dict:
-    """Most simulator steps that one latch at one corner can take."""
+    """Most simulator steps that one latch at one corner can take.
+
+    A constraint or pulse point searches one history and tries the other
+    at the answer, and searches it too where it fails there. Each search
+    is counted with every outward step and its bisection to the
+    resolution, from the width that its point starts with.
+    """
     index = settings["index"]
-    constraint_points = len(index["constraint_slew"]) ** 2
-    trials = settings["constraint"]["steps"] + 2
-    steps = constraint_points * trials
+    constraint = settings["constraint"]
+    walk, resolution = constraint["walk"], constraint["resolution"]
+    histories = len(HISTORIES)
+    slews = index["constraint_slew"]
+    table = len(index["slew"]) * len(index["load"]) + 1
+
+    def searches(widths):
+        return sum(histories * most_trials(width, walk, resolution) + histories - 1 for width in widths)
+
+    order = serpentine(len(slews), len(slews))
+    square = [constraint["width"]] + [
+        constraint["width"] + constraint["width_per_slew"] * (abs(slews[row] - slews[last_row])
+                                                              + abs(slews[column] - slews[last_column]))
+        for (last_row, last_column), (row, column) in zip(order, order[1:])]
+    line = [constraint["width"]] + [constraint["width"] + constraint["width_per_slew"] * abs(b - a)
+                                    for a, b in zip(slews, slews[1:])]
     return {
-        "settle": 4,
-        "data_to_q": len(index["slew"]) * len(index["load"]) + 1,
-        "gate_to_q": len(index["slew"]) * len(index["load"]) + 1,
-        "setup": 2 * (steps + len(index["constraint_slew"])),
-        "hold": 2 * steps,
-        "pulse": 2 * len(index["constraint_slew"]) * (trials + 1),
-        "passive": 4 * len(index["slew"]),
+        "settle": 7,
+        "data_to_q": 2 * table,
+        "gate_to_q": 2 * table,
+        "setup": 2 * (searches(square) + histories * len(slews)),
+        "hold": 2 * searches(square),
+        "pulse": 2 * (searches(line) + histories * len(slews)),
+        "passive": 4 * histories * len(index["slew"]),
         "leakage": 1,
     }
 
@@ -574,48 +710,77 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
         for name in corner_names:
             benches.append(Bench(cell, corners[name], netlist, pins, settings))
 
-    # Held states first, since every held session starts from them
-    settles = [(bench, data, stored) for bench in benches for data in (0, 1) for stored in (0, 1)]
+    # Held states first, since every held session starts from them: the
+    # fresh ones from real writes, then the rested ones from the DC point
+    settles = [(bench, "closed", data, stored) for bench in benches for data in (0, 1) for stored in (0, 1)]
+    settles += [(bench, "opened", data) for bench in benches for data in (0, 1)]
     settles += [(bench, state) for bench in flops for state in flipflop.held_states()]
 
     def write(item):
         if isinstance(item[0], flipflop.FlipFlopBench):
             return flipflop.settle(item[0], build, item[1])
-        return settle(item[0], build, item[1], item[2])
+        if item[1] == "opened":
+            return opened(item[0], build, item[2])
+        return settle(item[0], build, item[2], item[3])
 
-    settled = run_pool(write, settles, jobs)
-    held, flop_held = {}, {}
-    for item, nodes in zip(settles, settled):
+    fresh, opens, flop_fresh = {}, {}, {}
+    for item, nodes in zip(settles, run_pool(write, settles, jobs)):
         bench = item[0]
         if isinstance(bench, flipflop.FlipFlopBench):
-            flop_held.setdefault((bench.cell, bench.corner.name), {})[item[1]] = nodes
+            flop_fresh.setdefault((bench.cell, bench.corner.name), {})[item[1]] = nodes
+        elif item[1] == "opened":
+            opens.setdefault((bench.cell, bench.corner.name), {})[item[2]] = nodes
         else:
-            held[(bench.cell, bench.corner.name, item[1], item[2])] = nodes
+            fresh.setdefault((bench.cell, bench.corner.name), {})[(item[2], item[3])] = nodes
 
-    # Sessions
+    def rested(bench):
+        key = (bench.cell, bench.corner.name)
+        if isinstance(bench, flipflop.FlipFlopBench):
+            return flipflop.rest(bench, build, flop_fresh[key])
+        return rest(bench, build, fresh[key])
+
+    rests = dict(zip([(bench.cell, bench.corner.name) for bench in benches + flops],
+                     run_pool(rested, benches + flops, jobs)))
+
+    # Sessions; every energy waits for the leakage, which it takes off
+    def leaks(parts):
+        return mean([row["power"] for row in parts["leakage"]["states"]])
+
     work = []
     for bench in benches:
-        def state(data, stored, bench=bench):
-            return held[(bench.cell, bench.corner.name, data, stored)]
+        key = (bench.cell, bench.corner.name)
+
+        def closed(data, stored, key=key):
+            return {"fresh": fresh[key][(data, stored)], "rested": rests[key][(data, stored)]}
+        gate_held = {0: rests[key][(1, 0)], 1: rests[key][(0, 1)]}
+        open_held = {level: {"fresh": opens[key][level], "rested": None} for level in (0, 1)}
         work += [
-            (bench, "gate_to_q", lambda b=bench, s=state: delay_table(b, build, "clock", s(1, 0))),
-            (bench, "data_to_q", lambda b=bench: delay_table(b, build, "data", None)),
-            (bench, "setup_rise", lambda b=bench: constraint_table(b, build, "setup", "rise")),
-            (bench, "setup_fall", lambda b=bench: constraint_table(b, build, "setup", "fall")),
-            (bench, "hold_rise", lambda b=bench: constraint_table(b, build, "hold", "rise")),
-            (bench, "hold_fall", lambda b=bench: constraint_table(b, build, "hold", "fall")),
-            (bench, "pulse_0", lambda b=bench, s=state: pulse_width(b, build, 0, s(1, 0))),
-            (bench, "pulse_1", lambda b=bench, s=state: pulse_width(b, build, 1, s(0, 1))),
-            (bench, "passive_data_0", lambda b=bench, s=state: passive(b, build, "data", 0, s(0, 0))),
-            (bench, "passive_data_1", lambda b=bench, s=state: passive(b, build, "data", 1, s(1, 1))),
-            (bench, "passive_clock_0", lambda b=bench: passive(b, build, "clock", 0, None)),
-            (bench, "passive_clock_1", lambda b=bench: passive(b, build, "clock", 1, None)),
-            (bench, "leakage", lambda b=bench: leakage(b, build, {(d, s): held[(b.cell, b.corner.name, d, s)]
-                                                                  for d in (0, 1) for s in (0, 1)})),
+            (bench, "leakage", (), lambda parts, b=bench, key=key: leakage(b, build, {
+                (d, s): fresh[key][(d, s)] for d in (0, 1) for s in (0, 1)})),
+            (bench, "gate_to_q", ("leakage",),
+             lambda parts, b=bench, h=gate_held: delay_table(b, build, "clock", h, leaks(parts))),
+            (bench, "data_to_q", ("leakage",),
+             lambda parts, b=bench: delay_table(b, build, "data", {}, leaks(parts))),
         ]
-    work = [(bench, name, (), lambda parts, job=job: job()) for bench, name, job in work]
+        work += [(bench, f"{kind}_{direction}", (),
+                  lambda parts, b=bench, kind=kind, direction=direction, key=key:
+                  constraint_table(b, build, kind, direction, opens[key]))
+                 for kind in ("setup", "hold") for direction in ("rise", "fall")]
+        work += [
+            (bench, "pulse_0", (), lambda parts, b=bench, c=closed: pulse_width(b, build, 0, c(1, 0))),
+            (bench, "pulse_1", (), lambda parts, b=bench, c=closed: pulse_width(b, build, 1, c(0, 1))),
+            (bench, "passive_data_0", ("leakage",),
+             lambda parts, b=bench, c=closed: passive(b, build, "data", 0, c(0, 0), leaks(parts))),
+            (bench, "passive_data_1", ("leakage",),
+             lambda parts, b=bench, c=closed: passive(b, build, "data", 1, c(1, 1), leaks(parts))),
+            (bench, "passive_clock_0", ("leakage",),
+             lambda parts, b=bench, h=open_held: passive(b, build, "clock", 0, h[0], leaks(parts))),
+            (bench, "passive_clock_1", ("leakage",),
+             lambda parts, b=bench, h=open_held: passive(b, build, "clock", 1, h[1], leaks(parts))),
+        ]
     for bench in flops:
-        states = flop_held[(bench.cell, bench.corner.name)]
+        key = (bench.cell, bench.corner.name)
+        states = {"fresh": flop_fresh[key], "rested": rests[key]}
         work += [(bench, name, needs, job) for name, needs, job in flipflop.jobs(bench, build, states)]
 
     figures = {}
@@ -640,7 +805,7 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
     for bench in benches + flops:
         parts = figures[(bench.cell, bench.corner.name)]
         kind = "flipflop" if bench in flops else "latch"
-        parts["settle"] = {"steps": len(flipflop.held_states()) if kind == "flipflop" else 4}
+        parts["settle"] = {"steps": len(flipflop.held_states()) + 1 if kind == "flipflop" else 7}
         steps = sum(part["steps"] for part in parts.values())
         planned = sum(plan(settings, kind).values())
         if steps > planned:
@@ -666,11 +831,11 @@ def assemble(bench: Bench, parts: dict, steps: int) -> dict:
     clock_caps = {"rise": [], "fall": []}
     for level in (0, 1):
         for row in parts[f"passive_data_{level}"]["rows"]:
-            data_caps["rise"].append(row["rise_capacitance"])
-            data_caps["fall"].append(row["fall_capacitance"])
+            data_caps["rise"] += row["rise_capacitance"]
+            data_caps["fall"] += row["fall_capacitance"]
         for row in parts[f"passive_clock_{level}"]["rows"]:
-            clock_caps["rise"].append(row["rise_capacitance"])
-            clock_caps["fall"].append(row["fall_capacitance"])
+            clock_caps["rise"] += row["rise_capacitance"]
+            clock_caps["fall"] += row["fall_capacitance"]
     data_caps["rise"] += parts["data_to_q"]["pin"]["rise"]
     data_caps["fall"] += parts["data_to_q"]["pin"]["fall"]
 

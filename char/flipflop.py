@@ -2,12 +2,15 @@
 # flipflop.py  Enhanced-scan flip-flop tables, constraints and pins
 # ------------------------------------------------------------------------
 
+from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
 
-from char.search import Search, SearchError, interpolate, largest, mean, serpentine, smallest
-from char.stimulus import NS, PF, CharError, Wave, edge, energy, folder, held_copy, inner_nets, pulse, ramp
-from sim.runner import Corner, instance_line, logic_level, models_path, ngspice, parse_measurements, write_deck
+from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, energy, folder, held_copy, inner_nets,
+                           pulse, ramp, slower)
+from sim.runner import (Corner, instance_line, logic_level, models_path, ngspice, parse_measurements,
+                        prepare_folder, write_deck)
 from sim.session import Session
 
 CLOCK, DATA, SELECT, SELECT_BAR, SCAN_P, SCAN_N, SPLIT = "CK", "D", "SE", "SEB", "SCI_PDH", "SCI_NDH", "CNF"
@@ -213,22 +216,23 @@ def timed(net: str, start: int, changes: list, slew_ns: float, timing: str = "")
 # ------------------------------------------------------------------------
 
 def settle(bench: FlipFlopBench, build: Path, state: State) -> dict:
-    """Inner node voltages of a state reached by real writes.
+    """Inner node voltages of a state reached by real writes, read 4 ns after the last.
 
     L is written first with CNF low. CNF rises when S must differ, S is
-    written, and the inputs and CK then go to the state's levels. Nodes
-    written through one pass device are left where the writes leave
-    them, which differs from a DC solution.
+    written, and the inputs and CK then go to the state's levels. Each CK
+    pulse is 2 ns high, longer than the shortest pulse that writes at ss.
+    Nodes written through one pass device are left where the writes
+    leave them, which differs from a DC solution.
     """
     quick = bench.quick
     ends_low = state.ck == 0
     final = state.inputs()
     schedule = {
-        DATA:       [(3.0, state.s), (5.5, state.d)],
-        CLOCK:      [(1.0, 1), (2.0, 0), (4.0, 1)] + ([(5.0, 0)] if ends_low else []),
-        SPLIT:      [(2.5, 1)] if state.l != state.s else [(5.5, state.cnf)],
-        SELECT:     [(5.5, state.se)],
-        SELECT_BAR: [(5.5, 1 - state.se)],
+        DATA:       [(4.0, state.s), (7.5, state.d)],
+        CLOCK:      [(1.0, 1), (3.0, 0), (5.0, 1)] + ([(7.0, 0)] if ends_low else []),
+        SPLIT:      [(3.5, 1)] if state.l != state.s else [(7.5, state.cnf)],
+        SELECT:     [(7.5, state.se)],
+        SELECT_BAR: [(7.5, 1 - state.se)],
     }
     starts = {DATA: state.l, CLOCK: 0, SPLIT: 0, SELECT: 0, SELECT_BAR: 1}
     waves, values = [], {}
@@ -242,9 +246,9 @@ def settle(bench: FlipFlopBench, build: Path, state: State) -> dict:
 
     nets = inner_nets(bench.netlist, bench.cell)
     names = [f"node{number}" for number in range(len(nets))]
-    tail = [f".meas tran {name} find v(xdut.{net}) at=9n" for name, net in zip(names, nets)]
-    tail += [f".meas tran end_{pin.lower()} find v({pin.lower()}) at=9n" for pin in OUTPUTS]
-    tail.append(".tran 10p 9.2n 0 100p")
+    tail = [f".meas tran {name} find v(xdut.{net}) at=11n" for name, net in zip(names, nets)]
+    tail += [f".meas tran end_{pin.lower()} find v({pin.lower()}) at=11n" for pin in OUTPUTS]
+    tail.append(".tran 10p 11.2n 0 100p")
     instance = Instance(state=state)
     deck = bench.deck(f"settle {state.name}", waves, [instance], values=values, tail=tail)
     run_folder = folder(build, bench.cell, bench.corner, f"settle_{state.name}")
@@ -286,28 +290,27 @@ def tables_of(bench: FlipFlopBench, rows: list, keys: tuple, label: str) -> dict
     return {"tables": tables, "midpoint": check}
 
 
-def clock_table(bench: FlipFlopBench, build: Path, held: dict) -> dict:
-    """Delay, transition and energy from the rising CK to Q, SCO_PDH and SCO_NDH.
+CLOCK_STARTS = (State(d=1, s=0), State(d=0, s=1))
 
-    The cell holds 0 with D high and CNF low. CK rises (every output
-    rises), falls, D falls and CK rises again (every output falls). All
-    outputs carry the load, as in sign-off's runs, and the energy of both
-    edges goes to Q.
 
-    The quiet current of the falling edge is read at the end of its
-    window, because 0.5 ns after D falls the open master is still
-    settling, and at ss that current times a long window came out larger
-    than the edge's own energy.
+def clock_rows(bench: FlipFlopBench, build: Path, state: State, nodes: dict, leakage_pw: float) -> list:
+    """Rows of CK to every output from one rested state: two rising CK edges.
+
+    The first edge writes D over the bit that has rested, CK falls, D
+    turns round, and the second edge writes it back over a bit written
+    one window before. All outputs carry the load, as in sign-off's runs,
+    and the energy of both edges goes to Q.
     """
-    state = State(d=1, s=0)
     instance = Instance(state=state)
-    waves = bench.waves([instance], {CLOCK: ((1, 0, 1), ""), DATA: ((0,), "")})
+    waves = bench.waves([instance], {CLOCK: ((1, 0, 1), ""), DATA: ((1 - state.d,), "")})
     lead = bench.settings["simulator"]["lead"] * NS
     outputs = [pin.lower() for pin in OUTPUTS]
+    first_way, second_way = ("rise", "fall") if state.d else ("fall", "rise")
+    label = f"clock_{first_way}_first"
 
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, "clock_to_outputs"),
-                 bench.deck("CK to outputs", waves, [instance], {"": held[state]})) as session:
+    with Session(folder(build, bench.cell, bench.corner, label),
+                 bench.deck(f"CK to outputs, {first_way} first", waves, [instance], {"": nodes})) as session:
         for slew, load in grid(bench):
             window = bench.window(slew, load)
             first = lead + ramp(slew) / 2
@@ -315,35 +318,55 @@ def clock_table(bench: FlipFlopBench, build: Path, held: dict) -> dict:
             change = close + 0.5 * NS
             second = change + 0.5 * NS + ramp(slew) / 2
             stop = second + window
-            rise_start, fall_start = first - ramp(slew) / 2, second - ramp(slew) / 2
+            first_start, second_start = first - ramp(slew) / 2, second - ramp(slew) / 2
             parameters = (edge("ck", 0, first, slew) | edge("ck", 1, close, bench.quick)
                           | edge("ck", 2, second, slew) | edge("d", 0, change, bench.quick))
             parameters["load"] = load * PF
             measures = []
             for net in outputs:
-                measures += [bench.delay(f"rise_{net}", "ck", "rise=1", net, "rise=1"),
-                             bench.delay(f"fall_{net}", "ck", "rise=2", net, "fall=1"),
+                measures += [bench.delay(f"first_{net}", "ck", "rise=1", net, f"{first_way}=1"),
+                             bench.delay(f"second_{net}", "ck", "rise=2", net, f"{second_way}=1"),
                              bench.transition(f"up_{net}", net, "rise=1"),
                              bench.transition(f"down_{net}", net, "fall=1")]
             measures += [
-                f"meas tran quiet_rise find i(vvdd) at={0.5 * rise_start:.6g}",
-                f"meas tran quiet_fall find i(vvdd) at={stop - 0.05 * NS:.6g}",
-                f"meas tran charge_rise integ i(vvdd) from={rise_start:.6g} to={rise_start + window:.6g}",
-                f"meas tran charge_fall integ i(vvdd) from={fall_start:.6g} to={stop:.6g}",
+                f"meas tran charge_first integ i(vvdd) from={first_start:.6g} to={first_start + window:.6g}",
+                f"meas tran charge_second integ i(vvdd) from={second_start:.6g} to={stop:.6g}",
             ]
             values = session.step(parameters, bench.analysis(window, stop), measures)
+            charged = {"rise": load * len(OUTPUTS), "fall": 0.0}
             row = {"slew": slew, "load": load,
-                   "rise_power": energy(bench, values["charge_rise"], values["quiet_rise"], window, load * len(OUTPUTS)),
-                   "fall_power": energy(bench, values["charge_fall"], values["quiet_fall"], stop - fall_start)}
+                   f"{first_way}_power": energy(bench, values["charge_first"], leakage_pw, window, charged[first_way]),
+                   f"{second_way}_power": energy(bench, values["charge_second"], leakage_pw, stop - second_start,
+                                                 charged[second_way])}
             for net in outputs:
-                row |= {f"{net}_cell_rise": values[f"rise_{net}"] / NS, f"{net}_cell_fall": values[f"fall_{net}"] / NS,
+                row |= {f"{net}_cell_{first_way}": values[f"first_{net}"] / NS,
+                        f"{net}_cell_{second_way}": values[f"second_{net}"] / NS,
                         f"{net}_rise_transition": values[f"up_{net}"] / NS,
                         f"{net}_fall_transition": values[f"down_{net}"] / NS}
             rows.append(row)
         steps = session.steps
+    return rows, steps
+
+
+def clock_table(bench: FlipFlopBench, build: Path, held: dict, leakage_pw: float) -> dict:
+    """Delay, transition and energy from the rising CK to Q, SCO_PDH and SCO_NDH.
+
+    Two sessions start from rested states, one writing 1 first and one
+    writing 0 first, so each edge is taken once over a rested bit and
+    once over a bit written one window before, and each table keeps the
+    slower delay and transition and the larger energy of the two.
+    """
+    outputs = [pin.lower() for pin in OUTPUTS]
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    found, steps = [], 0
+    for state in CLOCK_STARTS:
+        rows, taken = clock_rows(bench, build, state, held["rested"][state], leakage_pw)
+        found.append(rows)
+        steps += taken
+    wanted = tuple(f"{net}_{key}" for net in outputs for key in keys) + ("rise_power", "fall_power")
+    rows = [slower(list(point), wanted) for point in zip(*found)]
 
     result = {"tables": {}, "midpoint": {}, "steps": steps}
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     for pin, net in zip(OUTPUTS, outputs):
         renamed = [{"slew": row["slew"], "load": row["load"]} | {key: row[f"{net}_{key}"] for key in keys} for row in rows]
         if pin == OUTPUT:
@@ -371,8 +394,8 @@ def settle_time(bench: FlipFlopBench, clock: dict, load: float) -> float:
     return slowest * NS
 
 
-def release_table(bench: FlipFlopBench, build: Path, held: dict, clock: dict) -> dict:
-    """Delay, transition and energy from the falling CNF to Q, with CK low.
+def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, leakage_pw: float) -> tuple:
+    """Rows of the release just after a shift.
 
     Two instances hold L = S with CNF high, one at 0 and one at 1. CK
     rises and writes the other bit into S, falls one settle time later,
@@ -394,50 +417,94 @@ def release_table(bench: FlipFlopBench, build: Path, held: dict, clock: dict) ->
     lead = bench.settings["simulator"]["lead"] * NS
 
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, "release_to_q"),
-                 bench.deck("CNF to Q", waves, instances,
+    with Session(folder(build, bench.cell, bench.corner, "release_fresh"),
+                 bench.deck("CNF to Q after a shift", waves, instances,
                             {instance.suffix: held[instance.state] for instance in instances})) as session:
         for slew, load in grid(bench):
-            window = bench.window(slew, load)
             settle = settle_time(bench, clock, load)
             clock_down = lead + settle
             release = clock_down + settle + ramp(slew) / 2
-            start = release - ramp(slew) / 2
-            stop = release + window
             parameters = (edge("ck", 0, lead, bench.quick) | edge("ck", 1, clock_down, bench.quick)
                           | edge("d", 0, clock_down + settle / 2, bench.quick) | edge("cnf", 0, release, slew))
-            parameters["load"] = load * PF
-            measures = [
-                bench.delay("delay_rise", "cnf", "fall=1", rising.net(OUTPUT), "rise=1", start),
-                bench.delay("delay_fall", "cnf", "fall=1", falling.net(OUTPUT), "fall=1", start),
-                bench.transition("slew_rise", rising.net(OUTPUT), "rise=1"),
-                bench.transition("slew_fall", falling.net(OUTPUT), "fall=1"),
-            ]
-            for instance in instances:
-                supply, scan = instance.net("VDD"), instance.net(SCAN_OUT_P)
-                measures += [
-                    f"meas tran shifted{instance.suffix} find v({scan}) at={start:.6g}",
-                    f"meas tran quiet{instance.suffix} find i(v{supply}) at={stop - 0.05 * NS:.6g}",
-                    f"meas tran charge{instance.suffix} integ i(v{supply}) from={start:.6g} to={stop:.6g}",
-                ]
-            values = session.step(parameters, bench.analysis(window, stop), measures)
-            for instance in instances:
-                if logic_level(values[f"shifted{instance.suffix}"], bench.vdd) != 1 - instance.state.s:
-                    raise CharError(f"{bench.cell} {bench.corner.name} CNF to Q: CK did not shift "
-                                    f"{1 - instance.state.s} into S at slew {slew} load {load}")
-            rows.append({"slew": slew, "load": load, "settle": settle / NS,
-                         "cell_rise": values["delay_rise"] / NS, "cell_fall": values["delay_fall"] / NS,
-                         "rise_transition": values["slew_rise"] / NS, "fall_transition": values["slew_fall"] / NS,
-                         "rise_power": energy(bench, values[f"charge{rising.suffix}"], values[f"quiet{rising.suffix}"],
-                                              stop - start, load),
-                         "fall_power": energy(bench, values[f"charge{falling.suffix}"], values[f"quiet{falling.suffix}"],
-                                              stop - start)})
+            values = release_step(bench, session, instances, parameters, slew, load, release, leakage_pw)
+            rows.append(values | {"settle": settle / NS})
         steps = session.steps
+    return rows, steps
 
+
+def release_step(bench: FlipFlopBench, session: Session, instances: list, parameters: dict, slew: float, load: float,
+                 release: float, leakage_pw: float) -> dict:
+    """One row of CNF to Q: instance a's Q rises and instance b's falls at release."""
+    rising, falling = instances
+    window = bench.window(slew, load)
+    start = release - ramp(slew) / 2
+    stop = release + window
+    parameters = parameters | {"load": load * PF}
+    measures = [
+        bench.delay("delay_rise", "cnf", "fall=1", rising.net(OUTPUT), "rise=1", start),
+        bench.delay("delay_fall", "cnf", "fall=1", falling.net(OUTPUT), "fall=1", start),
+        bench.transition("slew_rise", rising.net(OUTPUT), "rise=1"),
+        bench.transition("slew_fall", falling.net(OUTPUT), "fall=1"),
+    ]
+    for instance in instances:
+        supply, scan = instance.net("VDD"), instance.net(SCAN_OUT_P)
+        measures += [
+            f"meas tran shifted{instance.suffix} find v({scan}) at={start:.6g}",
+            f"meas tran charge{instance.suffix} integ i(v{supply}) from={start:.6g} to={stop:.6g}",
+        ]
+    values = session.step(parameters, bench.analysis(window, stop), measures)
+    for instance, after in zip(instances, (1, 0)):
+        if logic_level(values[f"shifted{instance.suffix}"], bench.vdd) != after:
+            raise CharError(f"{bench.cell} {bench.corner.name} CNF to Q: S is not {after} in instance "
+                            f"{instance.name} at the release, slew {slew} load {load}")
+    return {"slew": slew, "load": load,
+            "cell_rise": values["delay_rise"] / NS, "cell_fall": values["delay_fall"] / NS,
+            "rise_transition": values["slew_rise"] / NS, "fall_transition": values["slew_fall"] / NS,
+            "rise_power": energy(bench, values[f"charge{rising.suffix}"], leakage_pw, stop - start, load),
+            "fall_power": energy(bench, values[f"charge{falling.suffix}"], leakage_pw, stop - start)}
+
+
+# States at the release after a shift: CK low, CNF high, S shifted in,
+# L still the old bit, and D and SCI turned against S
+SHIFTED_STATES = (State(cnf=1, d=0, s=1, l=0), State(cnf=1, d=1, s=0, l=1))
+
+
+def release_rested(bench: FlipFlopBench, build: Path, held: dict, leakage_pw: float) -> tuple:
+    """Rows of the release once the shifted S has rested.
+
+    The instances start where release_fresh leaves them at the release,
+    at their DC point with L held on DH, and only CNF moves.
+    """
+    instances = pair(list(SHIFTED_STATES), (DATA, SCAN_P, SCAN_N, "VDD"))
+    waves = bench.waves(instances, {SPLIT: ((0,), "")})
+    lead = bench.settings["simulator"]["lead"] * NS
+
+    rows = []
+    with Session(folder(build, bench.cell, bench.corner, "release_rested"),
+                 bench.deck("CNF to Q from rest", waves, instances,
+                            {instance.suffix: held[instance.state] for instance in instances})) as session:
+        for slew, load in grid(bench):
+            release = lead + ramp(slew) / 2
+            rows.append(release_step(bench, session, instances, edge("cnf", 0, release, slew), slew, load, release,
+                                     leakage_pw))
+        steps = session.steps
+    return rows, steps
+
+
+def release_table(bench: FlipFlopBench, build: Path, held: dict, clock: dict, leakage_pw: float) -> dict:
+    """Delay, transition and energy from the falling CNF to Q, with CK low.
+
+    Each point is the slower and larger of a release just after a shift
+    and a release once the shifted bit has rested.
+    """
+    fresh, fresh_steps = release_fresh(bench, build, held["fresh"], clock, leakage_pw)
+    rested, rested_steps = release_rested(bench, build, held["rested"], leakage_pw)
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    rows = [slower([one, other], keys) for one, other in zip(fresh, rested)]
     part = tables_of(bench, rows, keys, "CNF to Q")
     return {"tables": {OUTPUT: part["tables"]}, "midpoint": {OUTPUT: part["midpoint"]},
-            "settle": [row["settle"] for row in rows[:len(bench.settings["index"]["load"])]], "steps": steps}
+            "settle": [row["settle"] for row in fresh[:len(bench.settings["index"]["load"])]],
+            "steps": fresh_steps + rested_steps}
 
 
 # ------------------------------------------------------------------------
@@ -520,7 +587,9 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
     after it. Every instance must end with its outputs at the stored bit
     (Q keeps L for a setup of CNF), with each switching output's CK delay
     at most pushout above its settled value and each other output never
-    moving more than glitch of VDD towards the opposite level.
+    moving more than glitch of VDD towards the opposite level. A margin
+    must pass from a fresh and from a rested start, each against the
+    settled delays of its own start.
     """
     constraint = bench.settings["constraint"]
     guesses = bench.settings["flipflop"]
@@ -537,12 +606,16 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
 
     results = [[None] * len(slews) for _ in slews]
     trials = [[None] * len(slews) for _ in slews]
-    settled = {}
-    with Session(folder(build, bench.cell, bench.corner, case.name),
-                 bench.deck(case.name.replace("_", " "), waves, [instance for instance, _ in instances],
-                            {instance.suffix: held[instance.state] for instance, _ in instances})) as session:
+    settled = {history: {} for history in HISTORIES}
+    with ExitStack() as stack:
+        sessions = {history: stack.enter_context(Session(
+            folder(build, bench.cell, bench.corner, f"{case.name}_{history}"),
+            bench.deck(f"{case.name.replace('_', ' ')} from a {history} start", waves,
+                       [instance for instance, _ in instances],
+                       {instance.suffix: held[history][instance.state] for instance, _ in instances})))
+            for history in HISTORIES}
 
-        def run(pin_slew: float, clock_slew: float, margin: float) -> dict:
+        def run(history: str, pin_slew: float, clock_slew: float, margin: float) -> dict:
             if case.kind == "setup":
                 pin_middle, clock_middle = lead, lead + margin * NS
             else:
@@ -564,51 +637,61 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
                     else:
                         measures += [f"meas tran low_{net} min v({net}) from={first:.6g} to={stop:.6g}",
                                      f"meas tran high_{net} max v({net}) from={first:.6g} to={stop:.6g}"]
-            return session.step(parameters, bench.analysis(hold_window, stop), measures, tuple(optional))
+            return sessions[history].step(parameters, bench.analysis(hold_window, stop), measures, tuple(optional))
 
-        def judge(values: dict, clock_slew: float) -> bool:
-            return captures(values, [instance for instance, _ in instances], expected, settled[clock_slew],
+        def judge(history: str, pin_slew: float, clock_slew: float, margin: float) -> bool:
+            values = run(history, pin_slew, clock_slew, margin)
+            return captures(values, [instance for instance, _ in instances], expected, settled[history][clock_slew],
                             bench.vdd, constraint)
 
         previous = None
         for row, column in serpentine(len(slews), len(slews)):
             pin_slew, clock_slew = slews[row], slews[column]
-            if clock_slew not in settled:
-                values = run(pin_slew, clock_slew, far)
-                settled[clock_slew] = {}
+            for history in HISTORIES:
+                if clock_slew in settled[history]:
+                    continue
+                values = run(history, pin_slew, clock_slew, far)
+                settled[history][clock_slew] = {}
                 for (instance, _), levels in zip(instances, expected):
                     for pin in OUTPUTS:
                         net = instance.net(pin)
                         if logic_level(values[f"end_{net}"], bench.vdd) != levels[pin]:
                             raise CharError(f"{bench.cell} {bench.corner.name} {case.name}: {pin} of instance "
-                                            f"{instance.name} is wrong at the settled margin, CK slew {clock_slew}")
+                                            f"{instance.name} is wrong at the settled margin from a {history} start, "
+                                            f"CK slew {clock_slew}")
                         if f"delay_{net}" in values:
                             if values[f"delay_{net}"] is None:
                                 raise CharError(f"{bench.cell} {bench.corner.name} {case.name}: no settled delay "
-                                                f"of {pin}, CK slew {clock_slew}")
-                            settled[clock_slew][net] = values[f"delay_{net}"]
+                                                f"of {pin} from a {history} start, CK slew {clock_slew}")
+                            settled[history][clock_slew][net] = values[f"delay_{net}"]
 
-            if previous is None:
-                guess, width = guesses[f"{case.kind}_guess"][case.family], constraint["width"]
-            else:
-                last_row, last_column = previous
-                guess = results[last_row][last_column]
-                width = constraint["width"] + constraint["width_per_slew"] * (
-                    abs(pin_slew - slews[last_row]) + abs(clock_slew - slews[last_column]))
-
-            search = Search(lambda margin: judge(run(pin_slew, clock_slew, margin), clock_slew),
-                            constraint["steps"], constraint["resolution"])
+            guess, width = point_start(bench, case, slews, results, previous, (row, column))
+            searches = [lambda margin, history=history: judge(history, pin_slew, clock_slew, margin)
+                        for history in HISTORIES]
             try:
-                results[row][column] = search.run(guess, width)
+                results[row][column], found = bounded(searches, guess, width, constraint["walk"],
+                                                      constraint["resolution"])
             except SearchError as error:
                 raise CharError(f"{bench.cell} {bench.corner.name} {case.name} at slews {case.family} {pin_slew} "
                                 f"CK {clock_slew}: {error}") from None
-            trials[row][column] = search.trials
+            trials[row][column] = dict(zip(HISTORIES, found))
             previous = (row, column)
-        steps = session.steps
+        steps = sum(session.steps for session in sessions.values())
 
     return {"case": case.name, "table": results, "trials": trials, "steps": steps,
-            "settled": {str(slew): {net: delay / NS for net, delay in delays.items()} for slew, delays in settled.items()}}
+            "settled": {history: {str(slew): {net: delay / NS for net, delay in delays.items()}
+                                  for slew, delays in found_delays.items()}
+                        for history, found_delays in settled.items()}}
+
+
+def point_start(bench: FlipFlopBench, case: Case, slews: list, results: list, previous, point: tuple) -> tuple:
+    """Guess and width of a constraint search: the settings' guess first, then the neighbour's result."""
+    constraint = bench.settings["constraint"]
+    if previous is None:
+        return bench.settings["flipflop"][f"{case.kind}_guess"][case.family], constraint["width"]
+    (last_row, last_column), (row, column) = previous, point
+    return results[last_row][last_column], constraint["width"] + constraint["width_per_slew"] * (
+        abs(slews[row] - slews[last_row]) + abs(slews[column] - slews[last_column]))
 
 
 # ------------------------------------------------------------------------
@@ -618,9 +701,10 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
 def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) -> dict:
     """Shortest high or low CK pulse, 50 % to 50 %, that stores D over S.
 
-    Two instances store 1 over 0 and 0 over 1. Every output must take
-    the new bit with a delay from the rising CK at most pushout above
-    that of a long pulse.
+    Two instances store 1 over 0 and 0 over 1, from a fresh and from a
+    rested start. Every output must take the new bit with a delay from
+    the rising CK at most pushout above that of a long pulse from the
+    same start.
     """
     constraint = bench.settings["constraint"]
     slews = bench.settings["index"]["constraint_slew"]
@@ -634,12 +718,16 @@ def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) ->
     waves = bench.waves(instances, {CLOCK: ((level, 0) if high else (level, 1), "")})
     expected = [{pin: instance.state.d for pin in OUTPUTS} for instance in instances]
 
-    results, trials, settled = [], [], {}
-    with Session(folder(build, bench.cell, bench.corner, f"pulse_{polarity}"),
-                 bench.deck(f"{polarity} CK pulse", waves, instances,
-                            {instance.suffix: held[instance.state] for instance in instances})) as session:
+    results, trials = [], []
+    settled = {history: {} for history in HISTORIES}
+    with ExitStack() as stack:
+        sessions = {history: stack.enter_context(Session(
+            folder(build, bench.cell, bench.corner, f"pulse_{polarity}_{history}"),
+            bench.deck(f"{polarity} CK pulse from a {history} start", waves, instances,
+                       {instance.suffix: held[history][instance.state] for instance in instances})))
+            for history in HISTORIES}
 
-        def run(slew: float, width: float) -> dict:
+        def run(history: str, slew: float, width: float) -> dict:
             closing = lead + width * NS
             stop = closing + ramp(slew) + hold_window
             parameters = pulse(lead, closing, slew, bench.vdd, "ck", level)
@@ -653,44 +741,51 @@ def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) ->
                     measures += [f"meas tran end_{net} find v({net}) at={stop - 1e-12:.6g}",
                                  bench.delay(f"delay_{net}", "ck", "rise=1", net, "rise=1" if stored else "fall=1")]
             optional = tuple(f"delay_{instance.net(pin)}" for instance in instances for pin in OUTPUTS)
-            return session.step(parameters, bench.analysis(hold_window, stop), measures, optional)
+            return sessions[history].step(parameters, bench.analysis(hold_window, stop), measures, optional)
 
         previous = None
         long = {"pushout": 0.0, "glitch": 0.0}
         for slew in slews:
-            values = run(slew, 1.0 + 2 * ramp(slew) / NS)
-            infinite = {instance.net(pin): float("inf") for instance in instances for pin in OUTPUTS}
-            if not captures(values, instances, expected, infinite, bench.vdd, long):
-                raise CharError(f"{bench.cell} {bench.corner.name} {polarity} CK pulse: no settled write at slew {slew}")
-            settled[slew] = {net: values[f"delay_{net}"] for net in infinite}
+            for history in HISTORIES:
+                values = run(history, slew, bench.settings["flipflop"]["long_pulse"] + 2 * ramp(slew) / NS)
+                infinite = {instance.net(pin): float("inf") for instance in instances for pin in OUTPUTS}
+                if not captures(values, instances, expected, infinite, bench.vdd, long):
+                    raise CharError(f"{bench.cell} {bench.corner.name} {polarity} CK pulse: no settled write at slew "
+                                    f"{slew} from a {history} start")
+                settled[history][slew] = {net: values[f"delay_{net}"] for net in infinite}
             if previous is None:
                 guess, width = bench.settings["flipflop"]["pulse_guess"][polarity], constraint["width"]
             else:
                 guess = previous[0]
                 width = constraint["width"] + constraint["width_per_slew"] * abs(slew - previous[1])
-            search = Search(lambda width: width > 0 and captures(run(slew, width), instances, expected, settled[slew],
-                                                                 bench.vdd, constraint),
-                            constraint["steps"], constraint["resolution"])
+            searches = [lambda width, history=history: width > 0 and captures(
+                run(history, slew, width), instances, expected, settled[history][slew], bench.vdd, constraint)
+                for history in HISTORIES]
             try:
-                results.append(search.run(guess, width))
+                found, found_trials = bounded(searches, guess, width, constraint["walk"], constraint["resolution"])
             except SearchError as error:
                 raise CharError(f"{bench.cell} {bench.corner.name} {polarity} CK pulse at slew {slew}: {error}") from None
-            trials.append(search.trials)
-            previous = (results[-1], slew)
-        steps = session.steps
+            results.append(found)
+            trials.append(dict(zip(HISTORIES, found_trials)))
+            previous = (found, slew)
+        steps = sum(session.steps for session in sessions.values())
     return {"polarity": polarity, "table": results, "trials": trials, "steps": steps,
-            "settled": {str(slew): {net: delay / NS for net, delay in delays.items()} for slew, delays in settled.items()}}
+            "settled": {history: {str(slew): {net: delay / NS for net, delay in delays.items()}
+                                  for slew, delays in found_delays.items()}
+                        for history, found_delays in settled.items()}}
 
 
 # ------------------------------------------------------------------------
 # Pins: capacitance and hidden energy
 # ------------------------------------------------------------------------
 
-def passive(bench: FlipFlopBench, build: Path, pin: str, level: int, held: dict) -> dict:
+def passive(bench: FlipFlopBench, build: Path, pin: str, level: int, held: dict, leakage_pw: float) -> dict:
     """Charge and energy of an edge pair on CK or D that leaves every output.
 
     CK rises and falls with D equal to S. D toggles while CK is low, so
-    the master follows it and the slave holds.
+    the master follows it and the slave holds. Each edge pair runs from
+    a fresh and from a rested start: the energy is the larger of the two
+    and each start gives its own pin charges.
     """
     slews = bench.settings["index"]["slew"]
     lead = bench.settings["simulator"]["lead"] * NS
@@ -699,44 +794,54 @@ def passive(bench: FlipFlopBench, build: Path, pin: str, level: int, held: dict)
     net = pin.lower()
     start = state.inputs()[pin]
     waves = bench.waves([instance], {pin: ((1 - start, start), "")})
+    rising_first = start == 0
+    found, steps = {}, 0
+    for history in HISTORIES:
+        rows = []
+        with Session(folder(build, bench.cell, bench.corner, f"passive_{net}_{level}_{history}"),
+                     bench.deck(f"{pin} edges at {level} from a {history} start", waves, [instance],
+                                {"": held[history][state]})) as session:
+            for slew in slews:
+                window = bench.window(slew, 0.0)
+                first = lead + ramp(slew) / 2
+                second = first + window
+                stop = second + window
+                starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
+                parameters = edge(net, 0, first, slew) | edge(net, 1, second, slew)
+                measures = [
+                    f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
+                    f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
+                    f"meas tran pin_first integ i(v{net}) from={starts[0]:.6g} to={starts[1]:.6g}",
+                    f"meas tran pin_second integ i(v{net}) from={starts[1]:.6g} to={stop:.6g}",
+                ]
+                for output in OUTPUTS:
+                    measures += [f"meas tran low_{output.lower()} min v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}",
+                                 f"meas tran high_{output.lower()} max v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}"]
+                values = session.step(parameters, bench.analysis(window, stop), measures)
+                for output in OUTPUTS:
+                    extremes = (values[f"low_{output.lower()}"], values[f"high_{output.lower()}"])
+                    if max(abs(value - level * bench.vdd) for value in extremes) > 0.5 * bench.vdd:
+                        raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level} from a {history} "
+                                        f"start: {output} moved")
+                first_energy = energy(bench, values["supply_first"], leakage_pw, starts[1] - starts[0])
+                second_energy = energy(bench, values["supply_second"], leakage_pw, stop - starts[1])
+                first_charge = values["pin_first"] / bench.vdd / PF
+                second_charge = values["pin_second"] / bench.vdd / PF
+                rows.append({
+                    "slew": slew,
+                    "rise_power": first_energy if rising_first else second_energy,
+                    "fall_power": second_energy if rising_first else first_energy,
+                    "rise_capacitance": -(first_charge if rising_first else second_charge),
+                    "fall_capacitance": second_charge if rising_first else first_charge,
+                })
+            steps += session.steps
+        found[history] = rows
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, f"passive_{net}_{level}"),
-                 bench.deck(f"{pin} edges at {level}", waves, [instance], {"": held[state]})) as session:
-        for slew in slews:
-            window = bench.window(slew, 0.0)
-            first = lead + ramp(slew) / 2
-            second = first + window
-            stop = second + window
-            starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
-            parameters = edge(net, 0, first, slew) | edge(net, 1, second, slew)
-            measures = [
-                f"meas tran quiet find i(vvdd) at={0.5 * starts[0]:.6g}",
-                f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
-                f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
-                f"meas tran pin_first integ i(v{net}) from={starts[0]:.6g} to={starts[1]:.6g}",
-                f"meas tran pin_second integ i(v{net}) from={starts[1]:.6g} to={stop:.6g}",
-            ]
-            for output in OUTPUTS:
-                measures += [f"meas tran low_{output.lower()} min v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}",
-                             f"meas tran high_{output.lower()} max v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}"]
-            values = session.step(parameters, bench.analysis(window, stop), measures)
-            for output in OUTPUTS:
-                extremes = (values[f"low_{output.lower()}"], values[f"high_{output.lower()}"])
-                if max(abs(value - level * bench.vdd) for value in extremes) > 0.5 * bench.vdd:
-                    raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level}: {output} moved")
-            first_energy = energy(bench, values["supply_first"], values["quiet"], starts[1] - starts[0])
-            second_energy = energy(bench, values["supply_second"], values["quiet"], stop - starts[1])
-            first_charge = values["pin_first"] / bench.vdd / PF
-            second_charge = values["pin_second"] / bench.vdd / PF
-            rising_first = start == 0
-            rows.append({
-                "slew": slew,
-                "rise_power": first_energy if rising_first else second_energy,
-                "fall_power": second_energy if rising_first else first_energy,
-                "rise_capacitance": -(first_charge if rising_first else second_charge),
-                "fall_capacitance": second_charge if rising_first else first_charge,
-            })
-        steps = session.steps
+    for points in zip(*(found[history] for history in HISTORIES)):
+        row = slower(list(points), ("rise_power", "fall_power"))
+        row["rise_capacitance"] = [point["rise_capacitance"] for point in points]
+        row["fall_capacitance"] = [point["fall_capacitance"] for point in points]
+        rows.append(row)
     return {"pin": pin, "level": level, "rows": rows, "steps": steps}
 
 
@@ -760,7 +865,8 @@ def pin_charges(bench: FlipFlopBench, build: Path, state: State, held: dict) -> 
                                                                   if first in (pin, partner(pin))).lower())
     waves = bench.waves([instance], moving)
     with Session(folder(build, bench.cell, bench.corner, f"pins_ck{state.ck}"),
-                 bench.deck(f"input edges with CK at {state.ck}", waves, [instance], {"": held[state]})) as session:
+                 bench.deck(f"input edges with CK at {state.ck}", waves, [instance],
+                            {"": held["fresh"][state]})) as session:
         parameters, measures, windows = {}, [], []
         time = lead
         for first in PIN_SEQUENCE:
@@ -832,7 +938,7 @@ def leakage(bench: FlipFlopBench, build: Path, held: dict) -> dict:
                   f"vpin {node}_pin 0 {pinned[number]:g}"]
         lines += [f"v{pin.lower()} {pin.lower()} 0 {level * bench.vdd:g}" for pin, level in state.inputs().items()]
         lines += [".ends", f"x{number} state{number}"]
-        nodes = {net: value for net, value in held[state].items() if net != node}
+        nodes = {net: value for net, value in held["fresh"][state].items() if net != node}
         lines.append(".nodeset " + " ".join(f"v(x{number}.xdut.{net})={value:.6g}" for net, value in nodes.items())
                      + " " + " ".join(f"v(x{number}.{pin.lower()})={level * bench.vdd:g}"
                                       for pin, level in state.outputs().items()))
@@ -871,19 +977,25 @@ PIN_STATES = (State(ck=0, d=0, s=0), State(ck=1, d=1, s=0))
 def jobs(bench: FlipFlopBench, build: Path, held: dict) -> list:
     """(name, the sessions that it needs, job) of every session of one cell at one corner.
 
-    A job takes the results of the cell and corner so far.
+    held maps each history to the node voltages of every held state. A
+    job takes the results of the cell and corner so far; every energy
+    waits for the leakage, which it takes off.
     """
-    work = [("clock_to_outputs", (), lambda parts: clock_table(bench, build, held)),
-            ("release_to_q", ("clock_to_outputs",),
-             lambda parts: release_table(bench, build, held, parts["clock_to_outputs"]))]
+    def leaks(parts):
+        return mean([row["power"] for row in parts["leakage"]["states"]])
+
+    work = [("leakage", (), lambda parts: leakage(bench, build, held)),
+            ("clock_to_outputs", ("leakage",), lambda parts: clock_table(bench, build, held, leaks(parts))),
+            ("release_to_q", ("clock_to_outputs", "leakage"),
+             lambda parts: release_table(bench, build, held, parts["clock_to_outputs"], leaks(parts)))]
     work += [(case.name, (), lambda parts, case=case: constraint_table(bench, build, case, held)) for case in CASES]
     work += [(f"pulse_{polarity}", (), lambda parts, polarity=polarity: pulse_table(bench, build, polarity, held))
              for polarity in PULSES]
-    work += [(f"passive_{pin.lower()}_{level}", (), lambda parts, pin=pin, level=level: passive(bench, build, pin, level, held))
+    work += [(f"passive_{pin.lower()}_{level}", ("leakage",),
+              lambda parts, pin=pin, level=level: passive(bench, build, pin, level, held, leaks(parts)))
              for pin in (CLOCK, DATA) for level in (0, 1)]
     work += [(f"pins_ck{state.ck}", (), lambda parts, state=state: pin_charges(bench, build, state, held))
              for state in PIN_STATES]
-    work.append(("leakage", (), lambda parts: leakage(bench, build, held)))
     return work
 
 
@@ -892,7 +1004,7 @@ RELEASE_STATES = (State(cnf=1, d=1, s=0), State(cnf=1, d=0, s=1))
 
 def held_states() -> list:
     """Every state that a session or the leakage run starts from, each once."""
-    states = [State(d=1, s=0)] + list(RELEASE_STATES)
+    states = list(CLOCK_STARTS) + list(RELEASE_STATES) + list(SHIFTED_STATES)
     for case in CASES:
         states += [instance.state for instance, _ in case.instances()]
     states += [State(ck=0 if polarity == "high" else 1, d=d, s=1 - d) for polarity in PULSES for d in (0, 1)]
@@ -901,19 +1013,109 @@ def held_states() -> list:
     return list(dict.fromkeys(states))
 
 
+def pinned(state: State) -> dict:
+    """Nodes held by a source at the DC point of a state, with the bit that each holds.
+
+    With CK low the slave holds: DS carries S and DH carries L. With CK
+    high the master holds on M_DH.
+    """
+    if state.ck:
+        return {MASTER_NODE: 1 - state.s}
+    return {"ds": 1 - state.s, SLAVE_NODE: 1 - state.l}
+
+
+def rest(bench: FlipFlopBench, build: Path, fresh: dict) -> dict:
+    """Node voltages of every held state at its DC point, where PDH and NDH have stopped moving.
+
+    One operating point holds every state, each with the nodes of pinned
+    at their rails and .nodeset elsewhere at the levels of a real write.
+    The pinned nodes keep their rail values.
+    """
+    run_folder = prepare_folder(folder(build, bench.cell, bench.corner, "rest"))
+    nets = inner_nets(bench.netlist, bench.cell)
+    states = list(fresh)
+    lines = [f"* {bench.cell} rested states at {bench.corner.name}, {bench.vdd:g} V, {bench.corner.temp:g} C",
+             f".lib {models_path()} {bench.corner.section}",
+             f".include {bench.netlist.resolve()}",
+             f".temp {bench.corner.temp:g}", ".option klu abstol=1e-12 vntol=1e-7 itl1=1000"]
+    copies = {}
+    for state in states:
+        nodes = tuple(pinned(state))
+        if nodes not in copies:
+            copies[nodes] = f"{bench.cell}_pin_{'_'.join(nodes)}"
+            (run_folder / f"{copies[nodes]}.spice").write_text(held_copy(bench.netlist, bench.cell, nodes, copies[nodes]))
+            lines.append(f".include {(run_folder / f'{copies[nodes]}.spice').resolve()}")
+    names = []
+    for number, state in enumerate(states):
+        held = pinned(state)
+        ports = {pin: pin.lower() for pin in INPUTS + OUTPUTS} | {"VDD": "vdd", "VSS": "vss"}
+        instance = instance_line(bench.netlist, bench.cell, ports).rsplit(" ", 1)[0]
+        instance += "".join(f" {node}_pin" for node in held) + f" {copies[tuple(held)]}"
+        lines += [f".subckt state{number}", instance, f"vvdd vdd 0 {bench.vdd:g}", "vvss vss 0 0"]
+        lines += [f"vpin_{node} {node}_pin 0 {bit * bench.vdd:g}" for node, bit in held.items()]
+        lines += [f"v{pin.lower()} {pin.lower()} 0 {level * bench.vdd:g}" for pin, level in state.inputs().items()]
+        lines += [".ends", f"x{number} state{number}"]
+        guesses = [f"v(x{number}.xdut.{net})={value:.6g}" for net, value in fresh[state].items() if net not in held]
+        guesses += [f"v(x{number}.{pin.lower()})={level * bench.vdd:g}" for pin, level in state.outputs().items()]
+        lines.append(".nodeset " + " ".join(guesses))
+    lines += [".control", "op"]
+    for number, state in enumerate(states):
+        held = pinned(state)
+        for index, net in enumerate(nets):
+            if net not in held:
+                lines += [f"let s{number}_n{index} = v(x{number}.xdut.{net})", f"print s{number}_n{index}"]
+                names.append(f"s{number}_n{index}")
+        for pin in OUTPUTS:
+            lines += [f"let s{number}_{pin.lower()} = v(x{number}.{pin.lower()})", f"print s{number}_{pin.lower()}"]
+            names.append(f"s{number}_{pin.lower()}")
+    lines += ["quit", ".endc", ".end"]
+    measured = parse_measurements(ngspice(run_folder, write_deck(run_folder, "\n".join(lines) + "\n")), names)
+    found = {}
+    for number, state in enumerate(states):
+        for pin, level in state.outputs().items():
+            if logic_level(measured[f"s{number}_{pin.lower()}"], bench.vdd) != level:
+                raise CharError(f"{bench.cell} {bench.corner.name} rested {state.name}: {pin} is not {level}")
+        held = pinned(state)
+        found[state] = {net: held[net] * bench.vdd if net in held else measured[f"s{number}_n{index}"]
+                        for index, net in enumerate(nets)}
+    return found
+
+
 def planned_steps(settings: dict) -> dict:
-    """Most simulator steps that one flip-flop at one corner can take."""
+    """Most simulator steps that one flip-flop at one corner can take.
+
+    A constraint point searches one history and tries the other at the
+    answer, and searches it too where it fails there. Each search is
+    counted with every outward step and its bisection to the resolution,
+    from the width that its point starts with.
+    """
     index = settings["index"]
-    trials = settings["constraint"]["steps"] + 2
-    data, pairs = len(index["constraint_slew"]), len(index["pair_slew"])
+    constraint = settings["constraint"]
+    walk, resolution = constraint["walk"], constraint["resolution"]
+    histories = len(HISTORIES)
     table = len(index["slew"]) * len(index["load"]) + 1
-    counts = {"settle": len(held_states()), "clock_to_outputs": table, "release_to_q": table}
+
+    def searches(widths):
+        return sum(histories * most_trials(width, walk, resolution) + histories - 1 for width in widths)
+
+    def square(slews):
+        order = serpentine(len(slews), len(slews))
+        widths = [constraint["width"]] + [
+            constraint["width"] + constraint["width_per_slew"] * (abs(slews[row] - slews[last_row])
+                                                                  + abs(slews[column] - slews[last_column]))
+            for (last_row, last_column), (row, column) in zip(order, order[1:])]
+        return searches(widths) + histories * len(slews)
+
+    data, pairs = index["constraint_slew"], index["pair_slew"]
+    counts = {"settle": len(held_states()) + 1, "clock_to_outputs": len(CLOCK_STARTS) * table,
+              "release_to_q": histories * table}
     for case in CASES:
-        slews = data if case.family == "data" else pairs
-        counts[case.name] = slews * slews * trials + slews
+        counts[case.name] = square(data if case.family == "data" else pairs)
+    pulse_widths = [constraint["width"]] + [constraint["width"] + constraint["width_per_slew"] * abs(b - a)
+                                            for a, b in zip(data, data[1:])]
     for polarity in PULSES:
-        counts[f"pulse_{polarity}"] = data * (trials + 1)
-    counts["passive"] = 2 * 2 * len(index["slew"])
+        counts[f"pulse_{polarity}"] = searches(pulse_widths) + histories * len(data)
+    counts["passive"] = 2 * 2 * histories * len(index["slew"])
     counts["pins"] = len(PIN_STATES)
     counts["leakage"] = 1
     return counts
@@ -943,8 +1145,8 @@ def assemble(bench: FlipFlopBench, parts: dict, steps: int, relative) -> dict:
     for pin in (CLOCK, DATA):
         for level in (0, 1):
             for row in parts[f"passive_{pin.lower()}_{level}"]["rows"]:
-                caps[pin]["rise"].append(row["rise_capacitance"])
-                caps[pin]["fall"].append(row["fall_capacitance"])
+                caps[pin]["rise"] += row["rise_capacitance"]
+                caps[pin]["fall"] += row["fall_capacitance"]
     for state in PIN_STATES:
         for pin, charge in parts[f"pins_ck{state.ck}"]["charges"].items():
             caps[pin]["rise"].append(charge["rise"])

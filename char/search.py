@@ -15,25 +15,19 @@ class Search:
     """Smallest passing margin, found around a starting guess.
 
     passes(margin) runs one simulation, and larger margins pass. The
-    search tries guess - width and guess + width, steps outwards by
-    doubling widths until pass and fail are bracketed, then bisects for
-    at most steps trials or until the bracket is within resolution. The
-    two first trials and every outward step come on top of the bisection,
-    and a search that has not bracketed the margin within steps + 2
-    trials fails, because its answer would be a guess.
+    search tries guess - width and guess + width, and steps outwards by
+    doubling widths until pass and fail are bracketed. A search that has
+    not bracketed the margin after walk outward steps fails, because its
+    answer would be a guess. It then bisects until the bracket is within
+    resolution, so the answer is at most resolution above the margin
+    however far it walked.
     """
     passes: object
-    steps: int
+    walk: int
     resolution: float
     trials: list = field(default_factory=list)
 
-    @property
-    def limit(self) -> int:
-        return self.steps + 2
-
     def trial(self, margin: float) -> bool:
-        if len(self.trials) >= self.limit:
-            raise SearchError(f"no bracket after {self.limit} trials: {self.describe()}")
         result = bool(self.passes(margin))
         self.trials.append((margin, result))
         return result
@@ -42,34 +36,87 @@ class Search:
         return ", ".join(f"{margin:.4g} {'pass' if result else 'fail'}" for margin, result in self.trials)
 
     def run(self, guess: float, width: float) -> float:
-        if not (math.isfinite(guess) and math.isfinite(width)) or width <= 0 or self.resolution <= 0:
-            raise SearchError(f"search from {guess!r} by {width!r} to {self.resolution!r}")
+        if not (math.isfinite(guess) and math.isfinite(width)) or width <= 0 or self.resolution <= 0 \
+                or self.walk < 0:
+            raise SearchError(f"search from {guess!r} by {width!r} to {self.resolution!r} in {self.walk!r} steps")
 
         # Bracket
         low, high = guess - width, guess + width
         low_passes, high_passes = self.trial(low), self.trial(high)
         if low_passes and not high_passes:
             raise SearchError(f"margin passes below and fails above: {self.describe()}")
-        reach = 2 * width
-        while low_passes:
-            high, low = low, low - reach
-            low_passes = self.trial(low)
+        reach, walked = 2 * width, 0
+        while low_passes or not high_passes:
+            if walked == self.walk:
+                raise SearchError(f"no bracket after {self.walk} outward steps: {self.describe()}")
+            if low_passes:
+                high, low = low, low - reach
+                low_passes = self.trial(low)
+            else:
+                low, high = high, high + reach
+                high_passes = self.trial(high)
             reach *= 2
-        while not high_passes:
-            low, high = high, high + reach
-            high_passes = self.trial(high)
-            reach *= 2
+            walked += 1
 
-        # Bisection
-        bisections = 0
-        while high - low > self.resolution and bisections < self.steps and len(self.trials) < self.limit:
+        return self.bisect(low, high)
+
+    def upward(self, low: float, width: float) -> float:
+        """Search above low, a margin that failed already, by steps of width doubling."""
+        if not (math.isfinite(low) and math.isfinite(width)) or width <= 0:
+            raise SearchError(f"search above {low!r} by {width!r}")
+        high, reach, walked = low + width, width, 0
+        while not self.trial(high):
+            if walked == self.walk:
+                raise SearchError(f"no bracket after {self.walk} outward steps: {self.describe()}")
+            reach *= 2
+            low, high = high, high + reach
+            walked += 1
+        return self.bisect(low, high)
+
+    def bisect(self, low: float, high: float) -> float:
+        """Bisection of a bracket whose low end fails and high end passes."""
+        while high - low > self.resolution:
             middle = 0.5 * (low + high)
             if self.trial(middle):
                 high = middle
             else:
                 low = middle
-            bisections += 1
         return high
+
+
+def most_trials(width: float, walk: int, resolution: float) -> int:
+    """Trials of a search from width in the worst case: every outward step, then bisection.
+
+    The bracket after k outward steps is 2**k * width wide, and 2 * width
+    with none.
+    """
+    if width <= 0 or resolution <= 0 or walk < 0:
+        raise SearchError(f"no plan for a search from {width!r} to {resolution!r} in {walk!r} steps")
+    widest = max(2 * width, 2 ** walk * width)
+    return 2 + walk + max(0, math.ceil(math.log2(widest / resolution) - 1e-9))
+
+
+def bounded(searches: list, guess: float, width: float, walk: int, resolution: float) -> tuple:
+    """Least margin that passes in every one of searches, and the trials of each.
+
+    searches are passes functions, one for each history of the cell. The
+    first is searched from guess; each later one is tried at the margin
+    found so far and searched upwards from it, by steps of width that
+    double, only where it fails there.
+    Larger margins pass in each, so the answer passes in all.
+    """
+    if not searches:
+        raise SearchError("no search to bound")
+    trials = []
+    found = None
+    for passes in searches:
+        search = Search(passes, walk, resolution)
+        if found is None:
+            found = search.run(guess, width)
+        elif not search.trial(found):
+            found = search.upward(found, width)
+        trials.append(search.trials)
+    return found, trials
 
 
 def serpentine(rows: int, columns: int) -> list:

@@ -99,14 +99,42 @@ def folder(build: Path, cell: str, corner: Corner, name: str) -> Path:
     return build / cell / corner.name / name
 
 
-def energy(bench, charge: float, quiet_current: float, length: float, load_pf: float = 0.0) -> float:
-    """Energy in pJ drawn from VDD beyond leakage and a charged load.
+def energy(bench, charge: float, leakage_pw: float, length: float, load_pf: float = 0.0) -> float:
+    """Energy in pJ drawn from VDD beyond the cell's leakage and a charged load.
 
     charge is the integral of i(vvdd), which is negative while the supply
-    delivers current.
+    delivers current. The leakage taken off is the cell's settled figure
+    over the window, never a current read in the run, which near a write
+    is still the settling current of PDH and NDH.
     """
-    drawn = -bench.vdd * (charge - quiet_current * length)
+    drawn = -bench.vdd * charge - leakage_pw * 1e-12 * length
     return (drawn - load_pf * PF * bench.vdd ** 2) / PF
+
+
+# ------------------------------------------------------------------------
+# Histories
+# ------------------------------------------------------------------------
+# PDH and NDH are written through one pass device and keep moving for
+# microseconds after a write, and delays, constraints and energies move
+# with them. Every table is taken at both ends of that history and keeps
+# the slower delay and the larger constraint or energy:
+#   fresh   the stored bit was written a few ns before the measured edge
+#   rested  the stored bit sits at its DC point, where PDH and NDH have
+#           stopped moving
+HISTORIES = ("fresh", "rested")
+
+
+def slower(rows: list, keys: tuple) -> dict:
+    """One row from rows of the same point in each history: the largest value of each key."""
+    if not rows:
+        raise CharError("no history to reduce")
+    found = dict(rows[0])
+    for key in keys:
+        values = [row[key] for row in rows]
+        if any(value is None or value != value for value in values):
+            raise CharError(f"{key}: {values!r} in a history")
+        found[key] = max(values)
+    return found
 
 
 # ------------------------------------------------------------------------
@@ -124,8 +152,9 @@ def logical_lines(text: str) -> list:
     return lines
 
 
-def held_copy(netlist: Path, cell: str, node: str, name: str = "") -> str:
-    """The cell's subcircuit with node brought out as one more port."""
+def held_copy(netlist: Path, cell: str, nodes, name: str = "") -> str:
+    """The cell's subcircuit with nodes (one name or several) brought out as more ports."""
+    nodes = (nodes,) if isinstance(nodes, str) else tuple(nodes)
     lines = netlist.read_text().splitlines()
     for number, line in enumerate(lines):
         words = line.split()
@@ -134,7 +163,7 @@ def held_copy(netlist: Path, cell: str, node: str, name: str = "") -> str:
             end = number
             while end + 1 < len(lines) and lines[end + 1].startswith("+"):
                 end += 1
-            lines[end] += f" {node}"
+            lines[end] += "".join(f" {node}" for node in nodes)
             return "\n".join(lines) + "\n"
     raise CharError(f"{netlist}: no .SUBCKT {cell}")
 

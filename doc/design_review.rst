@@ -328,3 +328,41 @@ On the first netlist of sedff_t1_1 the retention bench failed at ss with CK stop
      - Not adopted, as M1.
 
 The review found no fault in write setup (the two orders pass and fail within 10 ps of each other), in capture and scan shift at both corners, or in the stack nodes at their other stored value up to 1000 fC.
+
+7 Characterisation and the history of the stored bit
+====================================================
+
+PDH and NDH are written through one pass device and keep moving for microseconds after a write, and the delays, constraints and energies of both cells move with them. The characteriser took each table from one history of the stored bit. The flip-flop's CK tables wrote the old bit one edge window before the measured edge, from a state set by .ic out of a short settle run, and the latch's constraint tables started from the open latch's DC point. Sign-off's arcs check and the mid-point check reproduce the characteriser's own history, so both passed. The energies took off a supply current read in the run as leakage, which near a write is the settling current of PDH and NDH, and the pulse-width search ended after 8 trials, bracket steps included, and reported the passing end of a wide bracket.
+
+The bench command benches/history.py simulates the extracted netlists after histories that the characteriser did not set up, with decks of its own, and compares each figure with the built Liberty within 5 % or 2 ps. Against the Liberty of commit 2081f40 all four cases failed, in a run on that commit's extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - Simulated
+     - Liberty of 2081f40
+     - Error
+   * - sedff_t1_1 at ss, CK to Q fall after Q held 1 for 10 us with CK at 100 MHz
+     - 557.8 ps
+     - 490.0 ps
+     - -67.8 ps
+   * - sehlat_1 at tt, hold of a rising D with GATE slew 2.5074 ns, GATE opened 5 ns before the close
+     - 267.6 ps
+     - 226.7 ps
+     - -40.9 ps
+   * - sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, less the Liberty leakage
+     - 40.6 fJ
+     - 35.5 fJ
+     - -5.2 fJ
+   * - sedff_t1_1 at ss, shortest CK high pulse writing both bits
+     - 1093.0 ps
+     - 1190.0 ps
+     - +97.0 ps
+
+Every table is now taken at both ends of the history, a bit written a few ns before the edge (fresh) and a bit at its DC point, where PDH and NDH have stopped moving (rested), and keeps the slower delay and transition and the larger constraint and energy. A rested state is the DC point with the holding latch pinned at its rails by sources, DS and DH with CK low and M_DH with CK high, and .nodeset elsewhere. The delay tables run two sessions from rested states in opposite orders of edges, so that each edge is taken once over a rested bit and once over a bit written one window before. A constraint or pulse point is searched from the fresh start, tried once from the rested start at that answer, and searched upwards from it only where it fails there. An energy takes off the cell's Liberty leakage over the window. The search steps outwards at most 5 times and then bisects down to 2 ps, so the answer lies within 2 ps of the margin however far it walked.
+
+Two further faults were found while this was built. The flip-flop's settle run wrote with 1 ns CK pulses, shorter than the 1.09 ns that a write needs at ss, so its states never held a bit other than the power-up one, and a settle that wrote L and S apart failed at ss. Its pulses are now 2 ns. The reference delay of the CK pulse search came from a pulse of 1 ns plus two ramps, which at ss is itself too short to write cleanly and made the search lenient (951 ps at ss against 1093 ps from the bench). The reference pulse is now 3 ns plus two ramps.
+
+The four cases of the bench run in `make test` through tests/test_history.py, and a case that fails stands on signoff/pending under CELL:history:CORNER/CASE. Against the Liberty that the mended characteriser wrote, all four pass (README Section 7). The first mended run, before the reference pulse was lengthened, still failed the pulse case at 951.2 ps against 1093.0 ps, which is how that fault was found.

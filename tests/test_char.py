@@ -48,49 +48,85 @@ def threshold(value):
 
 def test_search_finds_threshold_within_resolution():
     passes, _ = threshold(0.137)
-    found = search.Search(passes, steps=6, resolution=0.002).run(0.1, 0.02)
+    found = search.Search(passes, walk=5, resolution=0.002).run(0.1, 0.02)
     assert 0.137 <= found <= 0.137 + 0.002
 
 
 @pytest.mark.parametrize("guess", [-0.3, 0.5])
 def test_search_from_either_side(guess):
     passes, _ = threshold(0.05)
-    found = search.Search(passes, steps=6, resolution=0.01).run(guess, 0.1)
+    found = search.Search(passes, walk=5, resolution=0.01).run(guess, 0.1)
     assert 0.05 <= found <= 0.06
 
 
-def test_search_reports_passing_end_when_steps_run_out():
-    passes, calls = threshold(0.0123)
-    run = search.Search(passes, steps=2, resolution=1e-6)
-    found = run.run(0.0, 0.1)
-    assert len(calls) == 4
-    assert found >= 0.0123 and passes(found)
+@pytest.mark.parametrize("margin", [0.573, 1.081])
+def test_search_reaches_its_resolution_after_a_long_walk(margin):
+    # The shortest CK high pulses of sedff_t1_1 at tt and ss, from the
+    # pulse guess of 0.25 ns: the walk passes 0.55 ns (and 0.87 ns at ss)
+    # before it brackets, and the bisection still ends within 2 ps.
+    passes, calls = threshold(margin)
+    run = search.Search(passes, walk=5, resolution=0.002)
+    found = run.run(0.25, 0.02)
+    assert calls[:6] == pytest.approx([0.23, 0.27, 0.31, 0.39, 0.55, 0.87])
+    assert margin <= found <= margin + 0.002
+    assert len(calls) <= search.most_trials(0.02, 5, 0.002)
 
 
-def test_search_within_its_trials():
-    # guess 0, width 0.1: trials at -0.1 and 0.1, then 0.3 and 0.7 bracket 0.65
+def test_search_at_its_walk_brackets_and_just_past_it_fails():
+    # guess 0, width 0.1: -0.1 and 0.1, then 0.3 and 0.7 bracket 0.65 in
+    # two outward steps; 0.75 needs a third
     passes, calls = threshold(0.65)
-    search.Search(passes, steps=2, resolution=1.0).run(0.0, 0.1)
-    assert len(calls) == 4
-
-
-def test_search_just_past_its_step_count_fails():
-    # one more outward step than steps + 2 trials allow
+    assert 0.65 <= search.Search(passes, walk=2, resolution=0.01).run(0.0, 0.1) <= 0.66
+    assert calls[:4] == pytest.approx([-0.1, 0.1, 0.3, 0.7])
     passes, calls = threshold(0.75)
-    with pytest.raises(search.SearchError, match="no bracket after 4 trials"):
-        search.Search(passes, steps=2, resolution=1.0).run(0.0, 0.1)
+    with pytest.raises(search.SearchError, match="no bracket after 2 outward steps"):
+        search.Search(passes, walk=2, resolution=0.01).run(0.0, 0.1)
     assert len(calls) == 4
+
+
+def test_search_upward_at_its_walk_and_just_past_it():
+    # above 0.1 by 0.1: 0.2, 0.4, 0.8 in two outward steps
+    passes, calls = threshold(0.8)
+    assert 0.8 <= search.Search(passes, walk=2, resolution=0.01).upward(0.1, 0.1) <= 0.81
+    assert calls[:3] == pytest.approx([0.2, 0.4, 0.8])
+    passes, _ = threshold(0.81)
+    with pytest.raises(search.SearchError, match="no bracket after 2 outward steps"):
+        search.Search(passes, walk=2, resolution=0.01).upward(0.1, 0.1)
+
+
+@pytest.mark.parametrize("width, walk, trials", [(0.02, 0, 2 + 0 + 5), (0.02, 5, 2 + 5 + 9), (0.27, 1, 2 + 1 + 9)])
+def test_most_trials_by_hand(width, walk, trials):
+    # widest bracket: 2 * width with no step, else 2**walk * width;
+    # 0.04 / 0.002 = 20 -> 5 halvings, 0.64 / 0.002 = 320 -> 9, 0.54 / 0.002 = 270 -> 9
+    assert search.most_trials(width, walk, 0.002) == trials
+
+
+@pytest.mark.parametrize("first, second", [(0.31, 0.12), (0.12, 0.31)])
+def test_bounded_takes_the_larger_margin_in_both_orders(first, second):
+    one, _ = threshold(first)
+    other, _ = threshold(second)
+    found, trials = search.bounded([one, other], 0.2, 0.02, 5, 0.002)
+    assert max(first, second) <= found <= max(first, second) + 0.002
+    # the second history is tried once at the first one's answer, and searched on only where it fails there
+    first_found = min(margin for margin, passed in trials[0] if passed)
+    assert trials[1][0] == (first_found, first_found >= second)
+    assert (len(trials[1]) == 1) is (first > second)
+
+
+def test_bounded_needs_a_search():
+    with pytest.raises(search.SearchError, match="no search"):
+        search.bounded([], 0.0, 0.1, 5, 0.002)
 
 
 def test_search_refuses_a_pass_below_a_fail():
     with pytest.raises(search.SearchError, match="passes below"):
-        search.Search(lambda margin: margin < 0, steps=6, resolution=0.01).run(0.0, 0.1)
+        search.Search(lambda margin: margin < 0, walk=5, resolution=0.01).run(0.0, 0.1)
 
 
 @pytest.mark.parametrize("width", [0.0, -0.1, math.nan])
 def test_search_refuses_a_bad_start(width):
     with pytest.raises(search.SearchError):
-        search.Search(lambda margin: True, steps=6, resolution=0.01).run(0.0, width)
+        search.Search(lambda margin: True, walk=5, resolution=0.01).run(0.0, width)
 
 
 def test_serpentine_steps_to_neighbours():
@@ -192,10 +228,12 @@ def test_session_without_ngspice_fails(tmp_path):
 # ------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", [
-    "latch",
+    pytest.param("latch", marks=pytest.mark.xfail(
+        strict=True, raises=characterise.CharError,
+        reason="a latch plans 1854 steps at one corner in the worst case, 1292 over the line of 562")),
     pytest.param("flipflop", marks=pytest.mark.xfail(
         strict=True, raises=characterise.CharError,
-        reason="a flip-flop plans 839 steps at one corner, 277 over the line of 562")),
+        reason="a flip-flop plans 3478 steps at one corner in the worst case, 2916 over the line of 562")),
 ])
 def test_planned_runs_within_budget(kind):
     settings = characterise.load_settings()
@@ -203,12 +241,13 @@ def test_planned_runs_within_budget(kind):
     assert characterise.check_budget(settings, kind) <= settings["budget"]["steps_per_cell_corner"]
 
 
-def test_budget_just_past_its_line_fails():
-    settings = characterise.load_settings()
-    planned = characterise.check_budget(settings)
-    settings = copy.deepcopy(settings)
+def test_budget_at_and_just_past_its_line():
+    settings = copy.deepcopy(characterise.load_settings())
+    planned = sum(characterise.planned_steps(settings).values())
+    settings["budget"]["steps_per_cell_corner"] = planned
+    assert characterise.check_budget(settings) == planned
     settings["budget"]["steps_per_cell_corner"] = planned - 1
-    with pytest.raises(characterise.CharError, match="over the budget"):
+    with pytest.raises(characterise.CharError, match="over the budget of .* by 1$"):
         characterise.check_budget(settings)
 
 
@@ -225,12 +264,15 @@ def test_flipflop_budget_at_and_just_past_its_line():
 def test_flipflop_plan_counts_every_session():
     settings = characterise.load_settings()
     counts = flipflop.planned_steps(settings)
-    # D: 3 by 3 points of 8 trials and 3 settled delays; pairs: 2 by 2 of 8 and 2
-    assert counts["setup_data_rise"] == 9 * 8 + 3
-    assert counts["hold_select_fall"] == 4 * 8 + 2
+    # Pairs: 2 by 2 points in the order (0, 0), (0, 1), (1, 1), (1, 0), so
+    # widths 0.02, then 0.02 + 0.1 * 2.4888 = 0.26888 three times. A point
+    # is two searches and a trial: 2 * (2 + 5 + 9) + 1 = 33 at 0.02 and
+    # 2 * (2 + 5 + 13) + 1 = 41 at 0.26888 (32 * 0.26888 / 0.002 = 4302
+    # -> 13 halvings), and two settled delays at each of 2 CK slews.
+    assert counts["hold_select_fall"] == 33 + 3 * 41 + 2 * 2
     assert "setup_split_fall" not in counts and "hold_split_fall" not in counts
-    assert counts["clock_to_outputs"] == counts["release_to_q"] == 7 * 7 + 1
-    assert counts["settle"] == len(flipflop.held_states())
+    assert counts["clock_to_outputs"] == counts["release_to_q"] == 2 * (7 * 7 + 1)
+    assert counts["settle"] == len(flipflop.held_states()) + 1  # and the run of rested states
 
 
 def test_unknown_kind_has_no_plan():
@@ -258,6 +300,31 @@ def test_pulse_crosses_half_supply_at_its_edges(width):
     assert rise_start + rise * (0.5 * VDD / peak) == pytest.approx(opening, abs=1e-14)
     assert fall_start + fall * (1 - 0.5 * VDD / peak) == pytest.approx(closing, abs=1e-14)
     assert peak / rise == pytest.approx(VDD / characterise.ramp(slew))
+
+
+def test_energy_takes_off_the_leakage_by_hand():
+    # 50 fC from 1.2 V is 60 fJ; 1000 pW for 1 ns is 0.001 fJ; 10 fF charged to 1.2 V is 14.4 fJ
+    bench = flipflop.FlipFlopBench("cell", runner.load_corners()["tt"], Path("unused"), {})
+    assert stimulus.energy(bench, -50e-15, 1000.0, 1e-9, 0.01) == pytest.approx(0.060 - 0.000001 - 0.0144)
+    assert stimulus.energy(bench, -50e-15, 0.0, 1e-9) == pytest.approx(0.060)
+
+
+@pytest.mark.parametrize("rows", [[{"a": 0.3, "b": 2.0}, {"a": 0.5, "b": 1.0}],
+                                  [{"a": 0.5, "b": 1.0}, {"a": 0.3, "b": 2.0}]])
+def test_slower_takes_each_largest_in_both_orders(rows):
+    assert stimulus.slower(rows, ("a", "b")) == {"a": 0.5, "b": 2.0}
+
+
+@pytest.mark.parametrize("rows", [[], [{"a": None}, {"a": 0.1}], [{"a": math.nan}, {"a": 0.1}]])
+def test_slower_refuses_bad_input(rows):
+    with pytest.raises(characterise.CharError):
+        stimulus.slower(rows, ("a",))
+
+
+def test_held_copy_brings_out_several_nodes(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y\n+ VDD VSS\nm1 Y A VSS VSS n\n.ends cell\n")
+    assert stimulus.held_copy(netlist, "cell", ("ds", "dh"), "cell_pinned").splitlines()[1] == "+ VDD VSS ds dh"
 
 
 def test_held_copy_brings_out_the_node(tmp_path):
@@ -418,20 +485,26 @@ def batch(tmp_path, body: str, names: list) -> dict:
 
 
 def test_data_to_q_delay_against_a_plain_deck(tmp_path):
-    # Slew 0.0966 ns is a ramp of 0.161 ns; load 0.0234 pF; D rises at 1 ns and falls at 4 ns
+    # Slew 0.0966 ns is a ramp of 0.161 ns; load 0.0234 pF. Each edge of D
+    # is taken from the open latch's DC point and 3 ns after the other
+    # edge, in two decks, and the table holds the slower of each.
     cell = built_liberty()
     arc = [timing for timing in cell.child("pin", "Q").children("timing") if timing.simple["related_pin"].strip('"') == "D"][0]
-    values = batch(tmp_path, "\n".join([
-        "vg gate 0 1.2",
-        "vd d 0 pwl(0 0 1n 0 1.161n 1.2 4n 1.2 4.161n 0)",
-        "cl q 0 23.4f",
-        ".tran 1p 8n",
-        ".meas tran rise trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1",
-        ".meas tran fall trig v(d) val=0.6 fall=1 targ v(q) val=0.6 fall=1"]), ["rise", "fall"])
+    found = {}
+    for name, low in (("up_first", 0), ("down_first", 1)):
+        high = 1.2 - 1.2 * low
+        values = batch(tmp_path / name, "\n".join([
+            "vg gate 0 1.2",
+            f"vd d 0 pwl(0 {1.2 * low} 1n {1.2 * low} 1.161n {high} 4n {high} 4.161n {1.2 * low})",
+            "cl q 0 23.4f",
+            ".tran 1p 8n",
+            ".meas tran rise trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1",
+            ".meas tran fall trig v(d) val=0.6 fall=1 targ v(q) val=0.6 fall=1"]), ["rise", "fall"])
+        found[name] = values
     rise = table(arc.child("cell_rise", "delay_7x7"), (1, 1))
     fall = table(arc.child("cell_fall", "delay_7x7"), (1, 1))
-    assert rise == pytest.approx(values["rise"] / NS, rel=0.02)
-    assert fall == pytest.approx(values["fall"] / NS, rel=0.02)
+    assert rise == pytest.approx(max(values["rise"] for values in found.values()) / NS, rel=0.02)
+    assert fall == pytest.approx(max(values["fall"] for values in found.values()) / NS, rel=0.02)
     assert abs(rise - fall) > 0.04 * rise
 
 
@@ -450,35 +523,49 @@ def test_hold_capacitance_of_d_against_an_ac_run(tmp_path):
 
 
 def test_setup_of_rising_d_against_a_plain_deck(tmp_path):
-    # At the table's setup the latch takes a rising D within 10 % of its
-    # settled delay; 5 ps short of it, beyond the search's resolution, the
-    # delay is longer or the bit is lost.
+    # The plain deck finds its own setup of a rising D (both slews
+    # 0.0186 ns) by bisection to 1 ps, from the open latch's DC point and
+    # 6.4 ns after D fell to 0, as the least margin at which Q takes the
+    # bit within 10 % of its settled delay. The table holds the larger
+    # within 5 ps; the characteriser's coarser time step moved it by 3 ps
+    # on this cell. D rises at 7.4 ns.
     cell = built_liberty()
     setup = [timing for timing in cell.child("pin", "D").children("timing")
              if timing.simple["timing_type"] == "setup_falling"][0]
     value = table(setup.child("rise_constraint", "constraint_3x3"), (0, 0))
     ramp = 0.0186 / 0.6
+    rise = 7.4
 
-    def run(margin, name, limit=None):
-        middle = 2.0 + margin
-        folder = tmp_path / name
+    def run(history, margin, name):
+        middle = rise + margin
+        folder = tmp_path / history / name
+        fresh = f"1n 1.2 {1 + ramp:.6f}n 0 " if history == "fresh" else ""
         lines = [f"vg gate 0 pwl(0 1.2 {middle - ramp / 2:.6f}n 1.2 {middle + ramp / 2:.6f}n 0)",
-                 f"vd d 0 pwl(0 0 {2.0 - ramp / 2:.6f}n 0 {2.0 + ramp / 2:.6f}n 1.2)",
-                 "cl q 0 1f", ".tran 1p 8n", ".meas tran qend find v(q) at=7.9n"]
-        names = ["qend"]
-        if limit is None:
-            lines.append(".meas tran delay trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1")
-            names.append("delay")
-        else:
-            lines.append(f".meas tran qlimit find v(q) at={2.0 + limit / NS:.6f}n")
-            names.append("qlimit")
-        return batch(folder, "\n".join(lines), names)
+                 f"vd d 0 pwl(0 {1.2 if fresh else 0} {fresh}{rise - ramp / 2:.6f}n 0 {rise + ramp / 2:.6f}n 1.2)",
+                 "cl q 0 1f", f".tran 1p {rise + 6:.6f}n 0 20p", f".meas tran qend find v(q) at={rise + 5.9:.6f}n",
+                 f".meas tran delay trig v(d) val=0.6 td={rise - 1:.6f}n rise=1 targ v(q) val=0.6 td={rise - 1:.6f}n rise=1"]
+        path = runner.write_deck(folder, "\n".join([
+            "* second simulation", f".lib {runner.models_path()} {runner.load_corners()['tt'].section}",
+            f".include {NETLIST}", ".temp 25", "vvdd vdd 0 1.2", "vvss vss 0 0", "xdut d gate q vdd vss sehlat_1",
+            *lines, ".end"]) + "\n")
+        return runner.parse_measurements(runner.ngspice(folder, path, optional=("delay",)), ["qend", "delay"],
+                                         optional=("delay",))
 
-    settled = run(3.0, "settled")["delay"]
-    at_table = run(value, "table", 1.1 * settled)
-    short = run(value - 0.005, "short", 1.1 * settled)
-    assert at_table["qend"] > 0.9 * VDD and at_table["qlimit"] >= 0.5 * VDD
-    assert short["qend"] < 0.9 * VDD or short["qlimit"] < 0.5 * VDD
+    found = {}
+    for history in ("fresh", "rested"):
+        settled = run(history, 3.0, "settled")["delay"]
+
+        def passes(margin):
+            values = run(history, margin, f"{margin * 1e3:+.1f}ps")
+            return values["qend"] > 0.9 * VDD and values["delay"] is not None and values["delay"] <= 1.1 * settled
+
+        low, high = -0.05, 0.2
+        assert not passes(low) and passes(high), history
+        while high - low > 0.001:
+            middle = 0.5 * (low + high)
+            low, high = (low, middle) if passes(middle) else (middle, high)
+        found[history] = high
+    assert value == pytest.approx(max(found.values()), abs=0.005), found
 
 
 def test_mid_point_check_is_reported():
@@ -691,8 +778,8 @@ def made_up_parts():
     parts["pulse_low"] = {"table": [0.18, 0.45], "trials": [], "settled": {}, "steps": 1}
     for pin in ("ck", "d"):
         for level in (0, 1):
-            rows = [{"slew": slew, "rise_power": 0.001 * (level + 1), "fall_power": 0.002, "rise_capacitance": 0.003 + 0.001 * level,
-                     "fall_capacitance": 0.004} for slew in slews]
+            rows = [{"slew": slew, "rise_power": 0.001 * (level + 1), "fall_power": 0.002,
+                     "rise_capacitance": [0.003 + 0.001 * level], "fall_capacitance": [0.004]} for slew in slews]
             parts[f"passive_{pin}_{level}"] = {"rows": rows, "steps": 2}
     for state in flipflop.PIN_STATES:
         charges = {pin: {"rise": 0.001 * (1 + state.ck), "fall": 0.002} for pin in flipflop.INPUTS if pin != "CK"}
@@ -856,24 +943,30 @@ def settled_states(bench, build, states):
 
 
 def test_clock_to_outputs_against_a_plain_deck(tmp_path):
-    # Slew 0.0966 ns is a ramp of 0.161 ns; 23.4 fF on every output. A
-    # first clock pulse writes 0, CK rises at 4 ns with D high and at 8 ns
-    # with D low.
+    # Slew 0.0966 ns is a ramp of 0.161 ns; 23.4 fF on every output. The
+    # plain deck starts from its own operating point holding 0, found by
+    # .nodeset where the characteriser pins DS and DH; CK rises at 4 ns
+    # with D high and at 8 ns with D low.
     bench = one_point_bench()
-    found = flipflop.clock_table(bench, tmp_path, settled_states(bench, tmp_path, [flipflop.State(d=1, s=0)]))
+    state = flipflop.State(d=1, s=0)
+    fresh = settled_states(bench, tmp_path, [state])
+    rested = flipflop.rest(bench, tmp_path, fresh)
+    rows, _ = flipflop.clock_rows(bench, tmp_path, state, rested[state], 0.0)
     values = plain(tmp_path, "clock", [
-        "vck ck 0 pwl(0 0 1n 0 1.031n 1.2 2n 1.2 2.031n 0 4n 0 4.161n 1.2 6n 1.2 6.031n 0 8n 0 8.161n 1.2)",
-        "vd d 0 pwl(0 0 2.5n 0 2.531n 1.2 6.5n 1.2 6.531n 0)", "vsci sci 0 0", "vcnf cnf 0 0",
+        "vck ck 0 pwl(0 0 4n 0 4.161n 1.2 6n 1.2 6.031n 0 8n 0 8.161n 1.2)",
+        "vd d 0 pwl(0 1.2 6.5n 1.2 6.531n 0)", "vsci sci 0 0", "vcnf cnf 0 0",
+        ".nodeset v(xdut.ds)=1.2 v(xdut.dh)=1.2 v(xdut.pdh)=0 v(xdut.ndh)=0 v(q)=0 v(sco_pdh)=0 v(sco_ndh)=0",
         "cq q 0 23.4f", "cp sco_pdh 0 23.4f", "cn sco_ndh 0 23.4f", ".tran 2p 11n 0 20p",
         *(f".meas tran {net}_{way} trig v(ck) val=0.6 td={start} rise=1 targ v({net}) val=0.6 td={start} {way}=1"
           for net in ("q", "sco_pdh") for way, start in (("rise", "3.9n"), ("fall", "7.9n")))],
         [f"{net}_{way}" for net in ("q", "sco_pdh") for way in ("rise", "fall")])
-    for pin, net in (("Q", "q"), ("SCO_PDH", "sco_pdh")):
-        tables = found["tables"][pin]
-        assert tables["cell_rise"][0][0] == pytest.approx(values[f"{net}_rise"] / NS, rel=0.02)
-        assert tables["cell_fall"][0][0] == pytest.approx(values[f"{net}_fall"] / NS, rel=0.02)
+    for net in ("q", "sco_pdh"):
+        assert rows[0][f"{net}_cell_rise"] == pytest.approx(values[f"{net}_rise"] / NS, rel=0.02)
+        assert rows[0][f"{net}_cell_fall"] == pytest.approx(values[f"{net}_fall"] / NS, rel=0.02)
     # SCO_PDH falls through the NMOS side of its buffer, far slower than it rises
     assert values["sco_pdh_fall"] > 1.5 * values["sco_pdh_rise"]
+    # PDH holding 0 sits 0.197 V 4 ns after a write and rests near 0.23 V on the schematic at tt
+    assert rested[state]["pdh"] > fresh[state]["pdh"] + 0.01
 
 
 def test_release_against_a_plain_deck(tmp_path):
@@ -887,7 +980,8 @@ def test_release_against_a_plain_deck(tmp_path):
             "rise_transition": [[0.05, 0.05]] * 2, "fall_transition": [[0.05, 0.05]] * 2}
     clock = {"tables": {pin: fast for pin in flipflop.OUTPUTS}}
     assert flipflop.settle_time(bench, clock, 0.0234) == pytest.approx(2 * NS)
-    found = flipflop.release_table(bench, tmp_path, settled_states(bench, tmp_path, flipflop.RELEASE_STATES), clock)
+    rows, _ = flipflop.release_fresh(bench, tmp_path, settled_states(bench, tmp_path, flipflop.RELEASE_STATES), clock,
+                                     0.0)
     copies = []
     for copy_name, first, second in (("a", 0, 1.2), ("b", 1.2, 0)):
         copies += [f"vd_{copy_name} d_{copy_name} 0 pwl(0 {first} 4.5n {first} 4.531n {second} 8.9845n {second} "
@@ -903,39 +997,46 @@ def test_release_against_a_plain_deck(tmp_path):
         "vd d 0 0", "vsci sci 0 0", ".tran 2p 12n 0 20p",
         ".meas tran up trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_a) val=0.6 td=9.9n rise=1",
         ".meas tran down trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_b) val=0.6 td=9.9n fall=1"], ["up", "down"])
-    tables = found["tables"]["Q"]
-    assert tables["cell_rise"][0][0] == pytest.approx(values["up"] / NS, rel=0.02)
-    assert tables["cell_fall"][0][0] == pytest.approx(values["down"] / NS, rel=0.02)
+    assert rows[0]["cell_rise"] == pytest.approx(values["up"] / NS, rel=0.02)
+    assert rows[0]["cell_fall"] == pytest.approx(values["down"] / NS, rel=0.02)
 
 
 def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
-    # At the table's setup each output lies within 10 % of its settled CK
-    # delay; at the largest margin that the search saw fail, one does not.
-    # Two pulses write 0, as the characteriser's held state does, and the
-    # measured edge comes 4.4 ns after the last one, at 9.4 ns.
+    # At the setup that the fresh search found, each output lies within
+    # 10 % of its settled CK delay; at the largest margin that it saw
+    # fail, one does not. Two 2 ns pulses write 0, as the characteriser's
+    # fresh state does, and the measured edge comes 4.231 ns after the
+    # last one falls, at 11.231 ns. The table is at least that setup.
     bench = one_point_bench(constraint_slew=[0.0186])
     case = flipflop.Case("data", "setup", "rise")
     states = [instance.state for instance, _ in case.instances()]
-    found = flipflop.constraint_table(bench, tmp_path, case, settled_states(bench, tmp_path, states))
-    value = found["table"][0][0]
-    failed = max(margin for margin, passed in found["trials"][0][0] if not passed)
-    assert value - failed <= 0.01
+    fresh = settled_states(bench, tmp_path, states)
+    held = {"fresh": fresh, "rested": flipflop.rest(bench, tmp_path, fresh)}
+    found = flipflop.constraint_table(bench, tmp_path, case, held)
+    trials = found["trials"][0][0]["fresh"]
+    value = min(margin for margin, passed in trials if passed)
+    failed = max(margin for margin, passed in trials if not passed)
+    assert value - failed <= 0.002 + 1e-9
+    assert found["table"][0][0] >= value
     ramp = 0.0186 / 0.6
     nets = ("q", "sco_pdh", "sco_ndh")
+    edge = 11.231
 
     def run(margin, name, measures, names):
-        data = 9.4 - margin
+        data = edge - margin
         return plain(tmp_path, name, [
-            f"vck ck 0 pwl(0 0 1n 0 1.031n 1.2 2n 1.2 2.031n 0 4n 0 4.031n 1.2 5n 1.2 5.031n 0 "
-            f"{9.4 - ramp / 2:.6f}n 0 {9.4 + ramp / 2:.6f}n 1.2)",
+            f"vck ck 0 pwl(0 0 {1 - ramp / 2:.6f}n 0 {1 + ramp / 2:.6f}n 1.2 {3 - ramp / 2:.6f}n 1.2 "
+            f"{3 + ramp / 2:.6f}n 0 {5 - ramp / 2:.6f}n 0 {5 + ramp / 2:.6f}n 1.2 {7 - ramp / 2:.6f}n 1.2 "
+            f"{7 + ramp / 2:.6f}n 0 {edge - ramp / 2:.6f}n 0 {edge + ramp / 2:.6f}n 1.2)",
             f"vd d 0 pwl(0 0 {data - ramp / 2:.6f}n 0 {data + ramp / 2:.6f}n 1.2)", "vsci sci 0 1.2", "vcnf cnf 0 0",
-            "cq q 0 1f", "cp sco_pdh 0 1f", "cn sco_ndh 0 1f", ".tran 2p 12.4n 0 20p", *measures], names)
+            "cq q 0 1f", "cp sco_pdh 0 1f", "cn sco_ndh 0 1f", f".tran 2p {edge + 3:.6f}n 0 20p", *measures], names)
 
     settled = run(1.0 + 2 * ramp, "settled", [
-        f".meas tran {net} trig v(ck) val=0.6 td=9n rise=1 targ v({net}) val=0.6 td=9.3n rise=1" for net in nets], nets)
+        f".meas tran {net} trig v(ck) val=0.6 td={edge - 0.4:.6f}n rise=1 targ v({net}) val=0.6 td={edge - 0.1:.6f}n rise=1"
+        for net in nets], nets)
     for margin, name, works in ((value, "at_table", True), (failed, "failed", False)):
-        values = run(margin, name, [f".meas tran end_{net} find v({net}) at=12.3n" for net in nets]
-                     + [f".meas tran limit_{net} find v({net}) at={9.4 + 1.1 * settled[net] / NS:.6f}n" for net in nets],
+        values = run(margin, name, [f".meas tran end_{net} find v({net}) at={edge + 2.9:.6f}n" for net in nets]
+                     + [f".meas tran limit_{net} find v({net}) at={edge + 1.1 * settled[net] / NS:.6f}n" for net in nets],
                      [f"{kind}_{net}" for kind in ("end", "limit") for net in nets])
         captured = all(values[f"end_{net}"] > 0.9 * VDD and values[f"limit_{net}"] >= 0.5 * VDD for net in nets)
         assert captured is works, (name, margin, values)

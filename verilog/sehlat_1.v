@@ -34,11 +34,11 @@ module sehlat_1 (D, GATE, Q);
 	// Timing
 	// (least:first:greatest) over the Liberty files, at the grid point nearest 0.1 ns slew and 0.02 pF
 	specify
-		(D => Q) = (0.217786:0.217786:0.342563, 0.239356:0.239356:0.381494);
-		(posedge GATE => (Q : D)) = (0.307631:0.307631:0.480646, 0.297473:0.297473:0.457325);
-		$setuphold (negedge GATE, posedge D, 0.0175:0.0175:0.03875, -0.005:-0.00125:-0.00125, notifier);
-		$setuphold (negedge GATE, negedge D, 0.0875:0.0875:0.145, -0.09:-0.05375:-0.05375, notifier);
-		$width (posedge GATE, 0.13375:0.13375:0.225, 0, notifier);
+		(D => Q) = (0.217786:0.217786:0.342563, 0.241604:0.241604:0.383265);
+		(posedge GATE => (Q : D)) = (0.306676:0.306676:0.47852, 0.312719:0.312719:0.482836);
+		$setuphold (negedge GATE, posedge D, 0.0175:0.0175:0.03875, -0.00125:0.0025:0.0025, notifier);
+		$setuphold (negedge GATE, negedge D, 0.0875:0.0875:0.145, -0.0925:-0.05375:-0.05375, notifier);
+		$width (posedge GATE, 0.14125:0.14125:0.2275, 0, notifier);
 	endspecify
 
 endmodule

@@ -1,0 +1,418 @@
+# ------------------------------------------------------------------------
+# history.py  Liberty figures against the history of the stored bit
+# ------------------------------------------------------------------------
+# PDH and NDH are written through one pass device and keep moving for
+# microseconds after a write, so a delay, constraint or energy depends on
+# how long ago the stored bit was written. Each case here simulates the
+# extracted netlist with its own decks, after a history that the
+# characteriser does not set up in the same way, and compares the figure
+# with the built Liberty:
+#
+#   sedff_t1_1:ss/ck_q_fall_held     CK to Q fall, slew 0.0186 ns, 1 fF on
+#                                    every output, after Q held 1 for 10 us
+#                                    with CK running at 100 MHz and D steady
+#   sehlat_1:tt/hold_d_rise_fresh    hold of a rising D (slew 0.0186 ns)
+#                                    against GATE closing with slew
+#                                    2.5074 ns, GATE having opened 5 ns
+#                                    before the close to write 0 over 1
+#   sedff_t1_1:ss/ck_q_rise_energy   CK to Q rise energy at CK slew
+#                                    0.6408 ns and 108 fF on every output,
+#                                    the larger of a write 4 ns before and
+#                                    one held for 10 us with CK stopped,
+#                                    less the Liberty leakage and the CV2
+#                                    of the three rising outputs
+#   sedff_t1_1:ss/ck_high_pulse      shortest CK high pulse (slew 0.0186 ns)
+#                                    that writes 1 over 0 and 0 over 1 with
+#                                    every output within 10 % of its long-
+#                                    pulse delay, the larger of a write
+#                                    4 ns before and one held for 2 us
+#
+# A case passes when its figure lies within 5 % or 2 ps (2 % of the
+# figure for the energy's 5 %) of the Liberty, on either side. The
+# command exits 0 when every case passes, 1 when one fails and 2 on an
+# error.
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from char.verilog import WriterError, read_liberty  # noqa: E402
+from sim.runner import (SimError, instance_line, load_corners, models_path, ngspice,  # noqa: E402
+                        parse_measurements, prepare_folder, run_pool, write_deck)
+
+BUILD     = ROOT / "build" / "bench" / "history"
+NETLISTS  = ROOT / "build" / "extracted"
+LIBRARIES = {"tt": ROOT / "build" / "lib" / "sehcells_typ_1p20V_25C.lib",
+             "ss": ROOT / "build" / "lib" / "sehcells_slow_1p08V_125C.lib"}
+
+NS = 1e-9
+SHARE = 0.6            # straight ramps: 20 % to 80 % is 0.6 of the ramp
+TOLERANCE = 0.05
+FLOOR_NS = 0.002
+PUSHOUT = 0.10
+GLITCH = 0.10
+RESOLUTION_NS = 0.001
+OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1.2e-09"
+
+FLIPFLOP_PORTS = ("CK", "D", "SE", "SEB", "SCI_PDH", "SCI_NDH", "CNF", "Q", "SCO_PDH", "SCO_NDH", "VDD", "VSS")
+OUTPUTS = ("q", "sco_pdh", "sco_ndh")
+
+
+class HistoryError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------------
+
+def numbers(text: str) -> list:
+    return [float(word) for word in text.replace('"', " ").replace(",", " ").split()]
+
+
+def lookup(group, first: float, second: float | None = None) -> float:
+    """A table's value at a grid point of its index, or HistoryError."""
+    values = [numbers(row) for row in group.complex.get("values", [[]])[0]]
+    index_1 = group.complex.get("index_1")
+    if not values or not index_1:
+        raise HistoryError(f"table {group.kind} has no values or no index_1")
+    rows = numbers(index_1[0][0])
+    if first not in rows:
+        raise HistoryError(f"table {group.kind}: {first} is not a point of its index_1 {rows}")
+    if second is None:
+        return values[0][rows.index(first)]
+    index_2 = group.complex.get("index_2")
+    columns = numbers(index_2[0][0]) if index_2 else []
+    if second not in columns:
+        raise HistoryError(f"table {group.kind}: {second} is not a point of its index_2 {columns}")
+    return values[rows.index(first)][columns.index(second)]
+
+
+def cell_group(library: Path, cell: str):
+    if not library.is_file():
+        raise HistoryError(f"Liberty {library} not found")
+    try:
+        tree = read_liberty(library)
+    except WriterError as error:
+        raise HistoryError(str(error)) from None
+    found = tree.child("cell", cell)
+    if found is None:
+        raise HistoryError(f"{library}: no cell {cell}")
+    return tree, found
+
+
+def timing(cell, pin: str, related: str, kind: str):
+    group = cell.child("pin", pin)
+    if group is None:
+        raise HistoryError(f"no pin {pin}")
+    found = [entry for entry in group.children("timing")
+             if entry.simple.get("related_pin", "").strip('"') == related
+             and entry.simple.get("timing_type", "combinational").strip('"') == kind]
+    if len(found) != 1:
+        raise HistoryError(f"pin {pin}: {len(found)} {kind} timing groups from {related}")
+    return found[0]
+
+
+def energy_table(cell, pin: str, related: str):
+    group = cell.child("pin", pin)
+    found = [entry for entry in (group.children("internal_power") if group else [])
+             if entry.simple.get("related_pin", "").strip('"') == related]
+    if len(found) != 1:
+        raise HistoryError(f"pin {pin}: {len(found)} internal_power groups from {related}")
+    return found[0]
+
+
+def child_table(group, kind: str):
+    found = group.children(kind)
+    if len(found) != 1:
+        raise HistoryError(f"{len(found)} {kind} tables")
+    return found[0]
+
+
+# ------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------
+
+def ramp(slew_ns: float) -> float:
+    return slew_ns / SHARE
+
+
+def pwl(start: int, edges: list, vdd: float) -> str:
+    """PWL text from (50 % time in ns, level, slew in ns) edges."""
+    points, level = [(0.0, start * vdd)], start
+    for middle, new, slew in edges:
+        half = ramp(slew) / 2
+        if middle - half <= points[-1][0]:
+            raise HistoryError(f"edge at {middle} ns overlaps the one before")
+        points += [(middle - half, level * vdd), (middle + half, new * vdd)]
+        level = new
+    return " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in points)
+
+
+@dataclass
+class Deck:
+    name: str
+    cell: str
+    corner: object
+    netlist: Path
+    body: list
+    measures: list
+    names: list
+
+    def text(self) -> str:
+        corner = self.corner
+        return "\n".join([f"* history {self.name} of {self.cell} at {corner.name}",
+                          f".lib {models_path()} {corner.section}", f".include {self.netlist.resolve()}",
+                          f".temp {corner.temp:g}", OPTIONS, f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+                          *self.body, *self.measures, ".end"]) + "\n"
+
+
+def simulate(deck: Deck, build: Path) -> dict:
+    folder = prepare_folder(build / deck.cell / deck.corner.name / deck.name)
+    return parse_measurements(ngspice(folder, write_deck(folder, deck.text())), deck.names)
+
+
+def flipflop_line(netlist: Path, suffix: str = "", own: tuple = ()) -> str:
+    nets = {pin: pin.lower() + (suffix if pin.lower() in own or pin.lower() in OUTPUTS else "")
+            for pin in FLIPFLOP_PORTS}
+    nets |= {"SCI_PDH": "sci" + (suffix if "sci" in own else ""), "SCI_NDH": "sci" + (suffix if "sci" in own else ""),
+             "VDD": "vdd", "VSS": "vss"}
+    return instance_line(netlist, "sedff_t1_1", nets, f"xdut{suffix}")
+
+
+def loads(suffix: str, farads: float) -> list:
+    return [f"c{net}{suffix} {net}{suffix} 0 {farads:.6g}" for net in OUTPUTS]
+
+
+def bisect(passes, low: float, high: float, resolution: float = RESOLUTION_NS) -> float:
+    """Least passing value between a failing low and a passing high, to resolution."""
+    if passes(low) or not passes(high):
+        raise HistoryError(f"no bracket between {low} and {high}")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# ------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------
+
+def ck_q_fall_held(corner, netlist: Path, build: Path, cell) -> dict:
+    """CK to Q fall after Q held 1 for 10 us with CK running at 100 MHz and D steady."""
+    vdd, slew = corner.vdd, 0.0186
+    edges = []
+    for cycle in range(1001):
+        edges += [(5.0 + 10 * cycle, 1, slew), (10.0 + 10 * cycle, 0, slew)]
+    measured_edge = 5.0 + 10 * 1001
+    edges.append((measured_edge, 1, slew))
+    body = [f"vck ck 0 pwl({pwl(0, edges, vdd)})",
+            f"vd d 0 pwl({pwl(1, [(measured_edge - 5.0, 0, slew)], vdd)})",
+            "vse se 0 0", f"vseb seb 0 {vdd:g}", f"vsci sci 0 pwl({pwl(0, [(measured_edge - 5.0, 1, slew)], vdd)})",
+            "vcnf cnf 0 0", flipflop_line(netlist), *loads("", 1e-15),
+            f".tran 10p {measured_edge + 3:.6f}n 0 50p"]
+    start = measured_edge - 0.2
+    measures = [f".meas tran delay trig v(ck) val={vdd / 2:g} td={start:.6f}n rise=1 "
+                f"targ v(q) val={vdd / 2:g} td={start:.6f}n fall=1",
+                f".meas tran before find v(q) at={measured_edge - 0.5:.6f}n"]
+    values = simulate(Deck("ck_q_fall_held", "sedff_t1_1", corner, netlist, body, measures, ["delay", "before"]), build)
+    if values["before"] < 0.9 * vdd:
+        raise HistoryError(f"Q does not hold 1 before the measured edge: {values['before']:.3f} V")
+    table = lookup(child_table(timing(cell, "Q", "CK", "rising_edge"), "cell_fall"), slew, 0.001)
+    return {"figure": values["delay"] / NS, "liberty": table, "unit": "ns"}
+
+
+def hold_d_rise_fresh(corner, netlist: Path, build: Path, cell) -> dict:
+    """Hold of a rising D against a slow closing GATE, 5 ns after GATE opened to write 0 over 1."""
+    vdd, data_slew, gate_slew = corner.vdd, 0.0186, 2.5074
+    close = 12.0
+
+    def passes(margin: float) -> bool:
+        name = f"hold_d_rise_fresh_{margin * 1e3:+.3f}ps"
+        body = [f"vgate gate 0 pwl({pwl(1, [(1.0, 0, 0.0186), (close - 5.0, 1, gate_slew), (close, 0, gate_slew)], vdd)})",
+                f"vd d 0 pwl({pwl(1, [(3.0, 0, 0.0186), (close + margin, 1, data_slew)], vdd)})",
+                "xdut d gate q vdd vss sehlat_1", "cq q 0 1f",
+                f".tran 10p {close + max(margin, 0) + 4:.6f}n 0 20p"]
+        stop = close + max(margin, 0) + 4
+        measures = [f".meas tran written find v(q) at={close + min(margin, 0) - 0.1:.6f}n",
+                    f".meas tran highest max v(q) from={close - ramp(gate_slew) / 2:.6f}n to={stop:.6f}n",
+                    f".meas tran last find v(q) at={stop - 0.01:.6f}n"]
+        values = simulate(Deck(name, "sehlat_1", corner, netlist, body, measures, ["written", "highest", "last"]),
+                          build)
+        if values["written"] > 0.1 * vdd:
+            raise HistoryError(f"the open latch did not take 0 before the close: Q {values['written']:.3f} V")
+        return values["highest"] <= GLITCH * vdd and values["last"] < 0.5 * vdd
+
+    figure = bisect(passes, -0.5, 1.5)
+    table = lookup(child_table(timing(cell, "D", "GATE", "hold_falling"), "rise_constraint"), data_slew, gate_slew)
+    return {"figure": figure, "liberty": table, "unit": "ns"}
+
+
+def ck_q_rise_energy(corner, netlist: Path, build: Path, cell, library) -> dict:
+    """CK to Q rise energy over the characteriser's window, less the Liberty leakage and three CV2."""
+    vdd, slew, load = corner.vdd, 0.6408, 0.108
+    window = ramp(slew) + 1.5 + 40.0 * load
+    leakage_pw = float(cell.simple["cell_leakage_power"])
+    if library.simple.get("leakage_power_unit", "").strip('"') != "1pW":
+        raise HistoryError("the Liberty's leakage_power_unit is not 1pW")
+    figures = {}
+    for name, hold in (("fresh", 4.0), ("held", 10000.0)):
+        # CK writes 1 at 2 ns and 0 at 6 ns; D rises, and CK rises again hold ns after the write of 0
+        measured_edge = 6.0 + hold
+        body = [f"vck ck 0 pwl({pwl(0, [(2.0, 1, 0.0186), (3.0, 0, 0.0186), (6.0, 1, 0.0186), (7.0, 0, 0.0186), (measured_edge, 1, slew)], vdd)})",
+                f"vd d 0 pwl({pwl(1, [(2.5, 0, 0.0186), (7.5, 1, 0.0186)], vdd)})",
+                "vse se 0 0", f"vseb seb 0 {vdd:g}", f"vsci sci 0 pwl({pwl(0, [(2.5, 1, 0.0186), (7.5, 0, 0.0186)], vdd)})",
+                "vcnf cnf 0 0", flipflop_line(netlist), *loads("", load * 1e-12),
+                f".tran 10p {measured_edge + window + 1:.6f}n 0 {'50p' if hold < 100 else '200p'}"]
+        begin = measured_edge - ramp(slew) / 2
+        measures = [f".meas tran charge integ i(vvdd) from={begin:.6f}n to={begin + window:.6f}n",
+                    *(f".meas tran end_{net} find v({net}) at={begin + window:.6f}n" for net in OUTPUTS),
+                    f".meas tran before find v(q) at={begin - 0.2:.6f}n"]
+        values = simulate(Deck(f"ck_q_rise_energy_{name}", "sedff_t1_1", corner, netlist, body, measures,
+                               ["charge", "before"] + [f"end_{net}" for net in OUTPUTS]), build)
+        if values["before"] > 0.1 * vdd or any(values[f"end_{net}"] < 0.9 * vdd for net in OUTPUTS):
+            raise HistoryError(f"{name}: the outputs did not go from 0 to 1 at the measured edge")
+        drawn = -vdd * values["charge"] - leakage_pw * 1e-12 * window * NS - 3 * load * 1e-12 * vdd ** 2
+        figures[name] = drawn / 1e-12
+    table = lookup(child_table(energy_table(cell, "Q", "CK"), "rise_power"), slew, load)
+    return {"figure": max(figures.values()), "liberty": table, "unit": "pJ",
+            "detail": ", ".join(f"{name} {value * 1e3:.2f} fJ" for name, value in figures.items())}
+
+
+def ck_high_pulse(corner, netlist: Path, build: Path, cell) -> dict:
+    """Shortest CK high pulse that writes both bits, from a fresh and from a held bit."""
+    vdd, slew = corner.vdd, 0.0186
+    figures = {}
+    for name, hold in (("fresh", 4.0), ("held", 2000.0)):
+        # Copy a holds 0 and copy b holds 1, written by CK at 2 ns; D turns round, and the pulse opens hold ns later
+        opening = 3.0 + hold
+
+        def run(width: float, label: str) -> dict:
+            body = [f"vck ck 0 pwl({pwl(0, [(2.0, 1, slew), (3.0, 0, slew), (opening, 1, slew), (opening + width, 0, slew)], vdd)})",
+                    "vse se 0 0", f"vseb seb 0 {vdd:g}", "vcnf cnf 0 0"]
+            for suffix, first in (("_a", 0), ("_b", 1)):
+                body += [f"vd{suffix} d{suffix} 0 pwl({pwl(first, [(3.5, 1 - first, 0.0186)], vdd)})",
+                         f"vsci{suffix} sci{suffix} 0 pwl({pwl(1 - first, [(3.5, first, 0.0186)], vdd)})",
+                         flipflop_line(netlist, suffix, ("d", "sci")), *loads(suffix, 1e-15)]
+            stop = opening + width + 4.0
+            body.append(f".tran 10p {stop:.6f}n 0 {'20p' if hold < 100 else '100p'}")
+            measures, names = [], []
+            for suffix, stored in (("_a", 1), ("_b", 0)):
+                for net in OUTPUTS:
+                    way = "rise" if stored else "fall"
+                    measures += [f".meas tran delay_{net}{suffix} trig v(ck) val={vdd / 2:g} td={opening - 0.2:.6f}n rise=1 "
+                                 f"targ v({net}{suffix}) val={vdd / 2:g} td={opening - 0.2:.6f}n {way}=1",
+                                 f".meas tran end_{net}{suffix} find v({net}{suffix}) at={stop - 0.01:.6f}n",
+                                 f".meas tran start_{net}{suffix} find v({net}{suffix}) at={opening - 0.3:.6f}n"]
+                    names += [f"delay_{net}{suffix}", f"end_{net}{suffix}", f"start_{net}{suffix}"]
+            deck = Deck(f"ck_high_pulse_{name}_{label}", "sedff_t1_1", corner, netlist, body, measures, names)
+            folder = prepare_folder(build / deck.cell / deck.corner.name / deck.name)
+            return parse_measurements(ngspice(folder, write_deck(folder, deck.text()), optional=tuple(names)), names,
+                                      optional=tuple(name for name in names if name.startswith("delay_")))
+
+        long = run(2.0, "long")
+        for suffix, stored in (("_a", 1), ("_b", 0)):
+            for net in OUTPUTS:
+                if abs(long[f"start_{net}{suffix}"] - (1 - stored) * vdd) > 0.5 * vdd \
+                        or abs(long[f"end_{net}{suffix}"] - stored * vdd) > 0.1 * vdd or long[f"delay_{net}{suffix}"] is None:
+                    raise HistoryError(f"{name}: the long pulse does not write {stored} to {net}{suffix}")
+
+        def passes(width: float) -> bool:
+            values = run(width, f"{width * 1e3:.3f}ps")
+            for suffix, stored in (("_a", 1), ("_b", 0)):
+                for net in OUTPUTS:
+                    delay = values[f"delay_{net}{suffix}"]
+                    if abs(values[f"end_{net}{suffix}"] - stored * vdd) > 0.1 * vdd or delay is None \
+                            or delay > (1 + PUSHOUT) * long[f"delay_{net}{suffix}"]:
+                        return False
+            return True
+
+        figures[name] = bisect(passes, 0.2, 2.0)
+    table = lookup(child_table(timing(cell, "CK", "CK", "min_pulse_width"), "rise_constraint"), slew)
+    return {"figure": max(figures.values()), "liberty": table, "unit": "ns",
+            "detail": ", ".join(f"{name} {value * 1e3:.1f} ps" for name, value in figures.items())}
+
+
+CASES = {
+    "sedff_t1_1:ss/ck_q_fall_held":   ck_q_fall_held,
+    "sehlat_1:tt/hold_d_rise_fresh":  hold_d_rise_fresh,
+    "sedff_t1_1:ss/ck_q_rise_energy": ck_q_rise_energy,
+    "sedff_t1_1:ss/ck_high_pulse":    ck_high_pulse,
+}
+
+
+def verdict(result: dict) -> dict:
+    """Whether the figure lies within 5 % or 2 ps of the Liberty, on either side."""
+    figure, table = result["figure"], result["liberty"]
+    if result["unit"] == "ns":
+        allowed = max(TOLERANCE * abs(figure), FLOOR_NS)
+    else:
+        allowed = TOLERANCE * abs(figure)
+    error = table - figure
+    return result | {"error": error, "allowed": allowed, "passed": abs(error) <= allowed}
+
+
+def run_case(name: str, netlists: Path = NETLISTS, libraries: dict | None = None, build: Path = BUILD) -> dict:
+    if name not in CASES:
+        raise HistoryError(f"unknown case {name}")
+    cell_name, rest = name.split(":")
+    corner_name = rest.split("/")[0]
+    corners = load_corners()
+    if corner_name not in corners:
+        raise HistoryError(f"unknown corner {corner_name}")
+    netlist = netlists / f"{cell_name}.spice"
+    if not netlist.is_file():
+        raise HistoryError(f"netlist {netlist} not found")
+    library, cell = cell_group((libraries or LIBRARIES)[corner_name], cell_name)
+    function = CASES[name]
+    if function is ck_q_rise_energy:
+        result = function(corners[corner_name], netlist, build, cell, library)
+    else:
+        result = function(corners[corner_name], netlist, build, cell)
+    return verdict(result | {"case": name})
+
+
+def line(result: dict) -> str:
+    scale, unit = (1e3, "ps") if result["unit"] == "ns" else (1e3, "fJ")
+    detail = f" ({result['detail']})" if "detail" in result else ""
+    return (f"history {result['case']}: {result['figure'] * scale:.1f} {unit}{detail}, Liberty "
+            f"{result['liberty'] * scale:.1f} {unit}, {result['error'] * scale:+.1f} {unit} against "
+            f"{result['allowed'] * scale:.1f} allowed: {'PASS' if result['passed'] else 'FAIL'}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Liberty figures against the history of the stored bit.")
+    parser.add_argument("cases", nargs="*", help=f"cases, default all: {', '.join(CASES)}")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS)
+    parser.add_argument("--lib", action="append", default=[], metavar="CORNER=PATH")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    libraries = dict(LIBRARIES)
+    for item in args.lib:
+        corner, _, path = item.partition("=")
+        if not path:
+            print(f"history: --lib {item!r} is not CORNER=PATH", file=sys.stderr)
+            return 2
+        libraries[corner] = Path(path)
+    names = args.cases or list(CASES)
+    try:
+        results = run_pool(lambda name: run_case(name, args.netlists, libraries, args.build), names, args.jobs)
+    except (HistoryError, SimError) as error:
+        print(f"history: {error}", file=sys.stderr)
+        return 2
+    for result in results:
+        print(line(result))
+    return 0 if all(result["passed"] for result in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------
+# test_history.py  Liberty figures against the history of the stored bit
+# ------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import history  # noqa: E402
+from sim.runner import run_pool  # noqa: E402
+
+PENDING = ROOT / "signoff" / "pending"
+CASES   = ROOT / "tests" / "cases"
+
+
+def listed_misses(path: Path = PENDING) -> dict:
+    """Reason of every pending row keyed CELL:history:CORNER/CASE; an unknown case is an error."""
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and ":history:" in words[0]:
+            cell, _, rest = words[0].partition(":history:")
+            name = f"{cell}:{rest}"
+            if name not in history.CASES or len(words) < 2:
+                raise AssertionError(f"pending row {line!r} names no history case or gives no reason")
+            rows[name] = words[1]
+    return rows
+
+
+# ------------------------------------------------------------------------
+# Judge, tables and decks
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("table, passed", [(0.1049, True), (0.1051, False), (0.0951, True), (0.0949, False)])
+def test_verdict_just_past_five_percent_on_either_side(table, passed):
+    assert history.verdict({"figure": 0.1, "liberty": table, "unit": "ns"})["passed"] is passed
+
+
+@pytest.mark.parametrize("table, passed", [(0.0219, True), (0.0221, False), (0.0181, True), (0.0179, False)])
+def test_verdict_just_past_two_ps(table, passed):
+    # 5 % of 20 ps is 1 ps, so the 2 ps floor sets the band
+    assert history.verdict({"figure": 0.02, "liberty": table, "unit": "ns"})["passed"] is passed
+
+
+@pytest.mark.parametrize("table, passed", [(0.0419, True), (0.0421, False)])
+def test_energy_verdict_has_no_floor(table, passed):
+    assert history.verdict({"figure": 0.04, "liberty": table, "unit": "pJ"})["passed"] is passed
+
+
+def made_up_table(tmp_path, values: str):
+    path = tmp_path / "made_up.lib"
+    path.write_text('library (nokit) {\n  cell (c) {\n    pin (Q) {\n      timing () {\n        related_pin : "CK";\n'
+                    '        timing_type : rising_edge;\n        cell_fall (t) {\n'
+                    '          index_1 ("0.0186, 0.5");\n          index_2 ("0.001, 0.1");\n'
+                    f'          values ({values});\n        }}\n      }}\n    }}\n  }}\n}}\n')
+    _, cell = history.cell_group(path, "c")
+    return history.child_table(history.timing(cell, "Q", "CK", "rising_edge"), "cell_fall")
+
+
+def test_lookup_reads_each_axis_the_right_way_round(tmp_path):
+    group = made_up_table(tmp_path, '"0.1, 0.2", "0.3, 0.4"')
+    assert history.lookup(group, 0.0186, 0.1) == 0.2
+    assert history.lookup(group, 0.5, 0.001) == 0.3
+
+
+def test_lookup_off_the_grid_fails(tmp_path):
+    with pytest.raises(history.HistoryError, match="not a point"):
+        history.lookup(made_up_table(tmp_path, '"0.1, 0.2", "0.3, 0.4"'), 0.3, 0.1)
+
+
+def test_missing_library_and_cell_fail(tmp_path):
+    with pytest.raises(history.HistoryError, match="not found"):
+        history.cell_group(tmp_path / "none.lib", "c")
+    made_up_table(tmp_path, '"0.1, 0.2", "0.3, 0.4"')
+    with pytest.raises(history.HistoryError, match="no cell"):
+        history.cell_group(tmp_path / "made_up.lib", "other")
+
+
+def test_garbled_library_fails():
+    with pytest.raises(history.HistoryError):
+        history.cell_group(CASES / "sehlat_1_garbled.lib", "sehlat_1")
+
+
+def test_pwl_refuses_overlapping_edges():
+    with pytest.raises(history.HistoryError, match="overlaps"):
+        history.pwl(0, [(1.0, 1, 0.6), (1.5, 0, 0.6)], 1.2)
+
+
+def test_bisect_needs_a_bracket_and_reaches_its_resolution():
+    assert 0.4321 <= history.bisect(lambda value: value >= 0.4321, 0.0, 1.0) <= 0.4331
+    with pytest.raises(history.HistoryError, match="no bracket"):
+        history.bisect(lambda value: value >= 2.0, 0.0, 1.0)
+
+
+def test_unknown_case_fails():
+    with pytest.raises(history.HistoryError, match="unknown case"):
+        history.run_case("sehlat_1:tt/nokit")
+
+
+# ------------------------------------------------------------------------
+# Cases on the extracted netlists and the built Liberty
+# ------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    """Every case, run four at a time."""
+    for library in history.LIBRARIES.values():
+        if not library.is_file():
+            pytest.fail(f"{library} missing: run make first")
+    build = tmp_path_factory.mktemp("history")
+    found = run_pool(lambda name: history.run_case(name, build=build), list(history.CASES), 4)
+    return dict(zip(history.CASES, found))
+
+
+@pytest.mark.parametrize("name", list(history.CASES))
+def test_case_against_the_liberty(name, results):
+    misses = listed_misses()
+    result = results[name]
+    print(history.line(result))
+    if name in misses:
+        assert not result["passed"], f"{name} passes, and its pending row must be removed"
+        pytest.xfail(f"listed miss: {misses[name]}")
+    assert result["passed"], history.line(result)

@@ -98,7 +98,7 @@ The flip-flop benches have one command each in benches/ (capture.py, scan_shift.
 
 ## 7 Characterisation
 
-The characteriser char/characterise.py simulates the netlist that `signoff extract` writes to build/extracted/, which is the netlist that sign-off's arcs check simulates, with the kit's models at tt and ss. Every table and every search runs in one ngspice session. ngspice starts once on a deck whose sources are set by parameters, and the characteriser steps it through its pipe with alterparam, reset and tran, so the start-up is paid once. Each session has its own folder under build/char/CELL/CORNER/ with the kit's .spiceinit and `set num_threads=1`, and a pool runs as many sessions as the machine has cores. A held state is set by .ic at the node levels that a real write leaves, taken from one short batch run per state. Inputs are straight ramps, delays are taken at 50 % of VDD and slews from 20 % to 80 %, and the solver options are those of sign-off's decks, with a time step of 1/200 of the edge window.
+The characteriser char/characterise.py simulates the netlist that `signoff extract` writes to build/extracted/, which is the netlist that sign-off's arcs check simulates, with the kit's models at tt and ss. Every table and every search runs in one ngspice session. ngspice starts once on a deck whose sources are set by parameters, and the characteriser steps it through its pipe with alterparam, reset and tran, so the start-up is paid once. Each session has its own folder under build/char/CELL/CORNER/ with the kit's .spiceinit and `set num_threads=1`, and a pool runs as many sessions as the machine has cores. A held state is set by .ic, either at the node levels that a real write leaves a few ns later (fresh), taken from one short batch run per state, or at the DC point of the state, where PDH and NDH have stopped moving (rested), with the holding latch pinned at its rails by sources. PDH and NDH are written through one pass device and keep moving for microseconds after a write, and every table is taken at both ends of that history. A delay, transition or energy is the larger of a session whose first edge writes over a rested bit and one whose second edge writes over a bit written one window before, and a constraint or pulse width is the larger of the fresh and the rested start. Inputs are straight ramps, delays are taken at 50 % of VDD and slews from 20 % to 80 %, and the solver options are those of sign-off's decks, with a time step of 1/200 of the edge window.
 
 The figures are defined as follows.
 
@@ -106,7 +106,7 @@ The figures are defined as follows.
 |---|---|
 | D to Q delay, transition and energy | latch open, D rises then falls, kit's 7 by 7 index |
 | GATE to Q delay, transition and energy | latch holds the bit opposite to D, GATE opens, kit's 7 by 7 index |
-| internal energy | energy from VDD over the edge window, less leakage and, for a rising Q, the load's CV2 |
+| internal energy | energy from VDD over the edge window, less the cell's leakage (its Liberty figure) over the window and, for a rising output, the load's CV2 |
 | setup of D | smallest margin from D to the falling GATE at which Q takes the new level with a D to Q delay at most 10 % above its settled value, 3 by 3 |
 | hold of D | smallest margin from the falling GATE to D at which Q keeps the old level and moves less than 10 % of VDD towards the new one, 3 by 3 |
 | pulse width of GATE | shortest high pulse, 50 % to 50 %, that writes D over the opposite bit with a GATE to Q delay at most 10 % above that of a long pulse, the larger of the two bits |
@@ -116,7 +116,7 @@ The figures are defined as follows.
 
 A pulse narrower than its ramp is drawn as a triangle at the slope of the slew, so the pulse width at slow slews is the cell's own and not the ramp's. In a held state the DC point is pinned by a source on DH at its rail, whose power is counted, because .nodeset alone let two held states fall to the other bit.
 
-Each grid point of a constraint table starts from the result of the grid point before it, a neighbour in a serpentine order, and a setup also moves by the change in the settled D to Q delay between the two D slews. The search tries the guess less and plus a width that grows with the slew step, steps outwards until a pass and a fail are bracketed, then bisects for at most 6 steps or down to 2 ps, and reports the passing end. A search that has not bracketed its margin within 8 trials stops the characterisation. char/settings.toml holds the grids and search settings. The planned number of steps for one cell at one corner is at most 481, against 562 on the line of architecture Section 9 (9,000 steps for 8 cells at 2 corners), and a unit test fails when it grows past that line.
+Each grid point of a constraint table starts from the result of the grid point before it, a neighbour in a serpentine order, and a setup also moves by the change in the settled D to Q delay between the two D slews. The search tries the guess less and plus a width that grows with the slew step, steps outwards by doubling widths until a pass and a fail are bracketed, then bisects down to 2 ps and reports the passing end. A search that has not bracketed its margin after 5 outward steps stops the characterisation. char/settings.toml holds the grids and search settings. Counted with every outward step and a full bisection from the width of each point, a latch plans at most 1854 steps at one corner, against 562 on the line of architecture Section 9 (9,000 steps for 8 cells at 2 corners), so `make` runs the characteriser with --over-budget and signoff/pending lists the excess.
 
 A flip-flop is characterised the same way, with the figures below in place of the latch's.
 
@@ -126,28 +126,28 @@ A flip-flop is characterised the same way, with the figures below in place of th
 | CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell |
 | setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together |
 | setup and hold of CNF | rising CNF only, against the rising CK: setup keeps L while S is written, hold lets Q take the new S within 10 % of its settled delay |
-| pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of a long pulse's delay |
+| pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of the delay after a 3 ns pulse |
 | leakage | eight states with CNF low, since DH has no DC point while CNF is high |
 
-The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans 839 session steps a corner, over the 562 of the characterisation line, and each step costs 1.2 to 2 s of CPU against 0.35 s for the latch, so `make` runs the characteriser with --over-budget and signoff/pending lists the excess.
+The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans at most 3478 session steps a corner, and each step costs 1.2 to 2 s of CPU against 0.35 s for the latch.
 
-The table below gives the figures of the CI run of .ci/run on commit 2e376d2, on 8 cores.
+The table below gives the figures of the `make liberty` run that wrote the committed Liberty files, on 8 cores shared with other simulations.
 
-| Figure | tt | ss |
+| Figure | sehlat_1 tt | sehlat_1 ss | sedff_t1_1 tt | sedff_t1_1 ss |
+|---|---|---|---|---|
+| steps | 882 | 915 | 1384 | 1616 |
+| mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.66 % to +0.20 % | -4.44 % to -0.05 % | -10.05 % to +2.32 % | -10.69 % to +2.24 % |
+
+Both cells at both corners took 845.0 s of wall time and 4042.6 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.7 % below ngspice for the latch, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. The largest errors of the flip-flop are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the same cause. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs.
+
+benches/history.py checks four figures against the built Liberty after histories that the characteriser does not set up, each within 5 % or 2 ps (5 % for the energy), and `make test` runs it. The table gives its run on the extracted netlists and the Liberty of the characterisation above.
+
+| Case | Simulated | Liberty |
 |---|---|---|
-| steps | 479 | 479 |
-| mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.64 % to +0.31 % | -4.60 % to -0.15 % |
-
-The two corners took 45.1 s of wall time and 328.4 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.6 % below ngspice, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs, and passes all 43 items at tt and ss in that run.
-
-With sedff_t1_1 the CI run of .ci/run on commit 2b6e423, on 8 cores, gave the figures below for the flip-flop. The whole characterisation of both cells at both corners took 663.4 s of wall time and 3613.4 s of ngspice CPU time, against 45.1 s and 328.4 s for sehlat_1 alone.
-
-| Figure of sedff_t1_1 | tt | ss |
-|---|---|---|
-| steps | 836 | 837 |
-| mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -10.04 % to +2.24 % | -10.68 % to +2.13 % |
-
-The largest mid-point errors are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the kit's index between its points. Sign-off's arcs check passes all 155 items of both cells at tt and ss in that run.
+| sedff_t1_1 at ss, CK to Q fall at 0.0186 ns and 1 fF, after Q held 1 for 10 us with CK at 100 MHz and D steady | 557.8 ps | 568.9 ps |
+| sehlat_1 at tt, hold of a rising D at 0.0186 ns against GATE at 2.5074 ns, GATE opened 5 ns before the close | 267.6 ps | 260.0 ps |
+| sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, the larger of a write 4 ns and 10 us before | 40.6 fJ | 41.7 fJ |
+| sedff_t1_1 at ss, shortest CK high pulse at 0.0186 ns writing both bits, the larger of a write 4 ns and 2 us before | 1093.0 ps | 1116.2 ps |
 
 ## 8 Routed block
 
