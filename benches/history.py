@@ -349,6 +349,22 @@ CASES = {
 }
 
 
+def listed_misses(kind: str, cases, path: Path = ROOT / "signoff" / "pending") -> dict:
+    """Reason of every pending row keyed CELL:KIND:CORNER/CASE; a row that names no case is an error."""
+    if not path.is_file():
+        raise HistoryError(f"pending list {path} not found")
+    rows = {}
+    for line_text in path.read_text().splitlines():
+        words = line_text.split(None, 1)
+        if words and f":{kind}:" in words[0]:
+            cell, _, rest = words[0].partition(f":{kind}:")
+            name = f"{cell}:{rest}"
+            if name not in cases or len(words) < 2 or len(words[1].split()) < 3:
+                raise HistoryError(f"pending row {line_text.strip()!r} names no {kind} case or gives no reason")
+            rows[name] = words[1].strip()
+    return rows
+
+
 def verdict(result: dict) -> dict:
     """Whether the figure lies within 5 % or 2 ps of the Liberty, on either side."""
     figure, table = result["figure"], result["liberty"]

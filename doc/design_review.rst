@@ -366,3 +366,54 @@ Every table is now taken at both ends of the history, a bit written a few ns bef
 Two further faults were found while this was built. The flip-flop's settle run wrote with 1 ns CK pulses, shorter than the 1.09 ns that a write needs at ss, so its states never held a bit other than the power-up one, and a settle that wrote L and S apart failed at ss. Its pulses are now 2 ns. The reference delay of the CK pulse search came from a pulse of 1 ns plus two ramps, which at ss is itself too short to write cleanly and made the search lenient (951 ps at ss against 1093 ps from the bench). The reference pulse is now 3 ns plus two ramps.
 
 The four cases of the bench run in `make test` through tests/test_history.py, and a case that fails stands on signoff/pending under CELL:history:CORNER/CASE. Against the Liberty that the mended characteriser wrote, all four pass (README Section 7). The first mended run, before the reference pulse was lengthened, still failed the pulse case at 951.2 ps against 1093.0 ps, which is how that fault was found.
+
+8 Scan outputs at slow devices and 25 C
+=======================================
+
+The library's slow corner is ss devices at 1.08 V and 125 C. At ss devices, 1.08 V and 25 C, which lie inside the library's conditions, the scan outputs of sedff_t1_1 are about twice as slow as the slow Liberty, while Q is within a few per cent. benches/cold.py shows it on the extracted netlist with CK at 100 MHz, CK slew 0.0966 ns and 23.4 fF on every output, against the slow Liberty of commit abb1ddd. Both cases stand on signoff/pending under sedff_t1_1:cold:ss25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - ss, 1.08 V, 25 C
+     - Slow Liberty
+     - Ratio
+   * - CK to SCO_PDH fall, writing 0 over a 1 held 100 ns
+     - 3448.8 ps
+     - 1559.2 ps
+     - 2.21
+   * - CK to SCO_NDH rise, writing 1 over a 0 held 100 ns
+     - 2382.0 ps
+     - 1287.6 ps
+     - 1.85
+
+PDH holding 0 comes down through a PMOS pass device and NDH holding 1 goes up through an NMOS, so each creeps toward its degraded level, and the first buffer stage switches on that slow tail. The device that then drives the stage is the PMOS on PDH, with VDD minus PDH on its gate, or the NMOS on NDH, with NDH on its gate, both near their thresholds. At ss, 0.13 um devices near threshold carry 3 to 20 times more current at 125 C than at 25 C, so the first stage is slow when cold. Two studies on copies of the extracted netlist and on the schematic, with the same stimulus and a 50 ns history, looked for a first stage that bounds the scan outputs while each output stays a buffered copy of one node. The table gives the ratio of the delay at 25 C to that at 125 C, ss, 1.08 V and 23.4 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Buffer
+     - SCO_PDH fall
+     - SCO_NDH rise
+     - Other SCO edges
+   * - as drawn (PO1 0.74, NO1 0.30, PO3 0.30, NO3 0.74)
+     - 2.26
+     - 1.86
+     - bounded
+   * - resized (PO1 1.50, NO1 0.15, PO3 0.15, NO3 1.00 with L = 0.50 um)
+     - 2.16
+     - 1.22
+     - bounded
+   * - four stages with series and bypass devices in the buffer, 12 devices more
+     - 1.96
+     - 1.22
+     - bounded, 165 to 195 ps slower
+   * - ideal first stage switching at PDH = 0.80 V or NDH = 0.28 V, no delay of its own
+     - 1.00
+     - 1.04
+     - not run
+
+An ideal first stage bounds the SCO_PDH fall only if it switches with PDH still above 0.8 V, a quarter of the way into the swing, where a PMOS gated by PDH carries 5 nA per um at 25 C. No static stage gated by PDH alone can switch there, and a pull-up that does not depend on PDH draws static current while PDH is high. Even the ideal stage leaves the SCO_NDH rise 4 % slower at 25 C, and Q's fall is 6 % slower at 25 C on the same copy (790 against 748 ps), so the CK to slave write path itself is slower when cold. The resized stages kept every schematic bench passing at tt and ss, with the listed retention miss unchanged, but PDH and NDH margins fell by up to 32 mV in 18 of 112 readings. A mend at the first stages alone therefore cannot meet the bound, and none is built. The scan outputs need either a slave that writes PDH and NDH nearer their rails, which the architecture fixes, or a slow corner that covers 25 C, which the specification fixes.

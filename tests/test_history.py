@@ -13,22 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import history  # noqa: E402
 from sim.runner import run_pool  # noqa: E402
 
-PENDING = ROOT / "signoff" / "pending"
 CASES   = ROOT / "tests" / "cases"
-
-
-def listed_misses(path: Path = PENDING) -> dict:
-    """Reason of every pending row keyed CELL:history:CORNER/CASE; an unknown case is an error."""
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and ":history:" in words[0]:
-            cell, _, rest = words[0].partition(":history:")
-            name = f"{cell}:{rest}"
-            if name not in history.CASES or len(words) < 2:
-                raise AssertionError(f"pending row {line!r} names no history case or gives no reason")
-            rows[name] = words[1]
-    return rows
 
 
 # ------------------------------------------------------------------------
@@ -96,6 +81,23 @@ def test_bisect_needs_a_bracket_and_reaches_its_resolution():
         history.bisect(lambda value: value >= 2.0, 0.0, 1.0)
 
 
+@pytest.mark.parametrize("row", ["sedff_t1_1:history:ss/nokit fails by far", "sedff_t1_1:history:ss/ck_q_fall_held",
+                                 "sedff_t1_1:history:ss/ck_q_fall_held too short"])
+def test_pending_row_that_names_no_case_or_reason_fails(tmp_path, row):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# rows\n{row}\n")
+    with pytest.raises(history.HistoryError, match="names no history case"):
+        history.listed_misses("history", history.CASES, pending)
+
+
+def test_pending_rows_of_a_kind_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("sedff_t1_1:history:ss/ck_high_pulse one two three\nsedff_t1_1:retention:ss/x other kind\n")
+    assert history.listed_misses("history", history.CASES, pending) == {"sedff_t1_1:ss/ck_high_pulse": "one two three"}
+    with pytest.raises(history.HistoryError, match="not found"):
+        history.listed_misses("history", history.CASES, tmp_path / "none")
+
+
 def test_unknown_case_fails():
     with pytest.raises(history.HistoryError, match="unknown case"):
         history.run_case("sehlat_1:tt/nokit")
@@ -118,7 +120,7 @@ def results(tmp_path_factory):
 
 @pytest.mark.parametrize("name", list(history.CASES))
 def test_case_against_the_liberty(name, results):
-    misses = listed_misses()
+    misses = history.listed_misses("history", history.CASES)
     result = results[name]
     print(history.line(result))
     if name in misses:

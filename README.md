@@ -149,6 +149,8 @@ benches/history.py checks four figures against the built Liberty after histories
 | sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, the larger of a write 4 ns and 10 us before | 40.6 fJ | 41.7 fJ |
 | sedff_t1_1 at ss, shortest CK high pulse at 0.0186 ns writing both bits, the larger of a write 4 ns and 2 us before | 1093.0 ps | 1116.2 ps |
 
+benches/cold.py compares the slow Liberty with the extracted sedff_t1_1 at ss devices, 1.08 V and 25 C, inside the library's conditions, and `make test` runs it. CK to SCO_PDH fall takes 3448.8 ps there against 1559.2 ps in the slow Liberty, and CK to SCO_NDH rise 2382.0 ps against 1287.6 ps, in its run against the Liberty above. Both cases are listed on signoff/pending, and design review Section 8 gives the cause and why the scan buffers alone cannot mend it.
+
 ## 8 Routed block
 
 block/ holds a structural Verilog block, its constraints and an OpenROAD-flow-scripts configuration on the ihp-sg13g2 platform, which `make block` builds into build/block/. The block uses every cell of the sign-off configuration's library.cells at least eight times together with kit cells, and the double rows come from `ADDITIONAL_SITES = SehSite`. Sign-off's routed check reads its odb and GDS. doc/block.rst gives its figures and the run that made them.
