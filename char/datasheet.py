@@ -515,7 +515,9 @@ def page_text(ours, kit, corners, function, pins, sources):
         "",
         *list_table([14, 10, 14] + [10] * len(columns), constraint_rows),
         *title("5 Leakage", "="),
-        "Leakage is the cell_leakage_power of each cell in its Liberty.",
+        "Leakage is the cell_leakage_power of each cell in its Liberty. It is the settled figure of a state held "
+        "long enough for PDH and NDH to stop moving, and for some microseconds after a write the cell draws more "
+        "than that, which neither the leakage nor the internal energy includes.",
         "",
         *list_table([30] + [20] * len(corners), leakage_rows),
         *title("6 Sources", "="),
@@ -583,7 +585,8 @@ def flipflop_page(ours, kits, corners, function, legal, pins, sources, scanhold)
                   [f"{clock} rises, {roles['select']} high", roles["scan"], takes]]
     else:
         events = [[f"{clock} rises", roles["data"], takes]]
-    events += [[f"{enable} {shut_level}", f"shifts on each rising {clock}", "holds"],
+    events += [[f"{enable} {shut_level}", f"shifts on each rising {clock}",
+                "holds for at most the scan-hold time of Section 7"],
                [f"{enable} {release}", "unchanged", "takes S without a clock edge"]]
     followers = {state: [pin for pin in order if states.get(pin) == state] for state in ("S", "L")}
     header = [f"{state} ({', '.join(followers[state])})" if followers[state] else state for state in ("S", "L")]
@@ -678,14 +681,18 @@ def flipflop_page(ours, kits, corners, function, legal, pins, sources, scanhold)
         "",
         *list_table([14, 10, 14] + [10] * len(columns), constraint_rows),
         *title("6 Leakage", "="),
-        "Leakage is the cell_leakage_power of each cell in its Liberty.",
+        "Leakage is the cell_leakage_power of each cell in its Liberty. It is the settled figure of a state held "
+        "long enough for PDH and NDH to stop moving, and for some microseconds after a write the cell draws more "
+        "than that, which neither the leakage nor the internal energy includes.",
         "",
         *list_table([30] + [20] * len(corners), leakage_rows),
         *title("7 Scan hold", "="),
-        f"With {enable} {shut_level}, L and {listing(followers['L'])} hold while S shifts. The scan-hold time "
-        f"is how long {enable} can stay {shut_level} with the clock stopped and S opposite to L before PDH, "
-        f"NDH, DH or Q moves 20 % of VDD toward the opposite level. It is reported and is not a limit. The "
-        "table names the run that measured it.",
+        f"With {enable} {shut_level}, L and {listing(followers['L'])} hold while S shifts, for at most the "
+        f"scan-hold time, which is the longest time for which {enable} may stay {shut_level}. It is how long "
+        f"{enable} can stay {shut_level} with the clock stopped and S opposite to L before PDH, NDH, DH or Q "
+        f"moves 20 % of VDD toward the opposite level, measured on slow devices at 125 C. With {clock} running "
+        f"Q is lost sooner, and it was seen failing at tt and at ss within 10 us with {clock} at 10 MHz. Fast "
+        "devices, which leak more, hold it for less. The table names the run that measured it.",
         "",
         *list_table((20, 20, 60), scanhold_rows),
         *title("8 Sources", "="),

@@ -2,7 +2,7 @@
 sehcells circuits
 =================
 
-Every cell keeps its bit on three nodes. PDH and NDH hold copies of the data and DH holds its complement. PDH touches only PMOS diffusion and NDH only NMOS diffusion, so a strike can move PDH only from 0 to 1 and NDH only from 1 to 0, and the copy that stays correct restores the others. The latch and the master follow the SEH latch of "SEU-tolerant slave latches for enhanced-scan flip-flops", Section II. The paper's figures are not in the project's text copy, so each netlist below is derived from its prose and from the architecture, and was checked by the schematic benches before it was drawn. All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and their bulk on VSS or VDD. Widths are in um.
+Every cell keeps its bit on three nodes. PDH and NDH hold copies of the data and DH holds its complement. PDH touches only PMOS diffusion and NDH only NMOS diffusion, so a strike can move PDH only from 0 to 1 and NDH only from 1 to 0. That does not make every copy strike harmless. With sehlat_1 holding 1, a strike that drives NDH below ground turns on N2 and N3 from QI into NDH, QI falls, P2 and P3 pull PDH down and the latch flips. The charge at which this happens waits for the critical-charge bench. The latch and the master follow the SEH latch of "SEU-tolerant slave latches for enhanced-scan flip-flops", Section II. The paper's figures are not in the project's text copy, so each netlist below is derived from its prose and from the architecture, and was checked by the schematic benches before it was drawn. All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and their bulk on VSS or VDD. Widths are in um.
 
 1 SEH latch
 ===========
@@ -278,10 +278,10 @@ The benches of benches/ run on build/schematic/sedff_t1_1.spice at tt and ss. Th
    * - retention with CNF low, worst margin
      - pass, 45.37 mV at M_NDH
      - -28.92 mV at M_NDH, a known miss
-   * - scan-hold time, reported
+   * - scan-hold time, the longest time for which CNF may stay high
      -
      - 1.278 us, DH
 
 CNF release works with CK at either level, so the Liberty enable of L is "!CNF". The retention case that fails at ss holds a 1 with CK stopped high. While the master stood open, M_NDH crept to 1.024 V through M_N4, and after the close 1 nA carried it 245 mV down toward the level that M_N2 and M_N3 restore. Q and the scan outputs did not move. sehlat_1 fails the same way after a long open phase (13 mV past the limit at ss). Turning the master's stacks round, with the clocked device at the M_QI end, passed the case but lowered the critical charge of M_QI, M_DH and the stack nodes and let a strike upset M_PDH. That change was not adopted (design review, Section 5), and the case stands on signoff/pending.
 
-The scan-hold time counts movement toward the opposite level only. DH starts past its rail (1.17 V or -0.12 V) after the CNF edge couples onto it, and its return counts as movement, which sets the figure.
+The scan-hold time is a limit of use. While CNF is high, Q sits on DH alone and is lost once DH leaks past the trip point of its inverter, so CNF may stay high for at most that time. It was measured with the clock stopped on slow devices at 125 C. With CK running Q is lost sooner, and it was seen failing at tt and at ss within 10 us with CK at 10 MHz (design review, Section 9). Fast devices, which leak more, hold it for less. The running-clock figure waits for the row brief:review:t1_clocked_scanhold on signoff/pending. The scan-hold time counts movement toward the opposite level only. DH starts past its rail (1.17 V or -0.12 V) after the CNF edge couples onto it, and its return counts as movement, which sets the figure.

@@ -417,3 +417,24 @@ PDH holding 0 comes down through a PMOS pass device and NDH holding 1 goes up th
      - not run
 
 An ideal first stage bounds the SCO_PDH fall only if it switches with PDH still above 0.8 V, a quarter of the way into the swing, where a PMOS gated by PDH carries 5 nA per um at 25 C. No static stage gated by PDH alone can switch there, and a pull-up that does not depend on PDH draws static current while PDH is high. Even the ideal stage leaves the SCO_NDH rise 4 % slower at 25 C, and Q's fall is 6 % slower at 25 C on the same copy (790 against 748 ps), so the CK to slave write path itself is slower when cold. The resized stages kept every schematic bench passing at tt and ss, with the listed retention miss unchanged, but PDH and NDH margins fell by up to 32 mV in 18 of 112 readings. A mend at the first stages alone therefore cannot meet the bound, and none is built. The scan outputs need either a slave that writes PDH and NDH nearer their rails, which the architecture fixes, or a slow corner that covers 25 C, which the specification fixes.
+
+9 Scan hold with the clock running
+==================================
+
+The scan-hold bench measures how long CNF can stay high with the clock stopped, and the datasheet calls that time the longest for which CNF may stay high. A run made for this note on the schematic of sedff_t1_1 wrote L with CNF low, raised CNF, turned D to the other bit and clocked CK at 10 MHz for 10 us, with 2 fF on each output. The table gives the time after CNF rose at which Q crossed half VDD. The same deck with CK stopped low after its first shift left Q on its side of half VDD for the whole 10 us in all four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - L, S
+     - tt, 1.2 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - 1, 0
+     - 6.97 us
+     - 3.26 us
+   * - 0, 1
+     - held to 10 us, Q at 0.19 V
+     - 5.96 us
+
+Q is therefore lost sooner with CK running than with it stopped. The row brief:review:t1_clocked_scanhold on signoff/pending stands for the bench that will measure the running-clock time, and the documents give no figure for it until then.

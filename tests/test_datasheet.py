@@ -512,7 +512,7 @@ def test_flipflop_function_pins_and_kit_pins(flop_page):
     assert list(rows_of(flop_page, "Event").values()) == [
         {"Event": "CK rises, SE low", "S (SCO_PDH, SCO_NDH)": "D", "L (Q)": "takes S while CNF is low"},
         {"Event": "CK rises, SE high", "S (SCO_PDH, SCO_NDH)": "SCI_PDH", "L (Q)": "takes S while CNF is low"},
-        {"Event": "CNF high", "S (SCO_PDH, SCO_NDH)": "shifts on each rising CK", "L (Q)": "holds"},
+        {"Event": "CNF high", "S (SCO_PDH, SCO_NDH)": "shifts on each rising CK", "L (Q)": "holds for at most the scan-hold time of Section 7"},
         {"Event": "CNF falls", "S (SCO_PDH, SCO_NDH)": "unchanged", "L (Q)": "takes S without a clock edge"},
     ]
     assert 'The inputs are legal while "(SE ^ SEB) & !(SCI_PDH ^ SCI_NDH)" holds.' in flop_page

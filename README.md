@@ -1,6 +1,6 @@
 # sehcells
 
-sehcells is a library of single-event-upset hardened latches and enhanced-scan flip-flops for the IHP SG13G2 PDK (ihp-sg13g2), drawn with the kit's 1.2 V thin-oxide devices. Each cell keeps its bit on three nodes. PDH and NDH hold copies of the data and DH holds the complement. PDH touches only PMOS diffusion and NDH only NMOS diffusion, so a strike can move each copy in one direction only, and the copy that stays correct restores the others. The circuits follow the paper "SEU-tolerant slave latches for enhanced-scan flip-flops". Every cell is two kit rows tall (7.56 um) with VSS rails at the bottom and top edges and VDD in the middle, and it sits on its own site SehSite of 0.48 um by 7.56 um, so a block can mix these cells with sg13g2_stdcell logic. The first cell is sehlat_1, a latch that is transparent while GATE is high.
+sehcells is a library of single-event-upset hardened latches and enhanced-scan flip-flops for the IHP SG13G2 PDK (ihp-sg13g2), drawn with the kit's 1.2 V thin-oxide devices. Each cell keeps its bit on three nodes. PDH and NDH hold copies of the data and DH holds the complement. PDH touches only PMOS diffusion and NDH only NMOS diffusion, so a strike can move each copy in one direction only. A strike that drives NDH of sehlat_1 below ground can still upset it through N2 and N3 (doc/circuits.rst), and the charge at which it does waits for the critical-charge bench. The circuits follow the paper "SEU-tolerant slave latches for enhanced-scan flip-flops". Every cell is two kit rows tall (7.56 um) with VSS rails at the bottom and top edges and VDD in the middle, and it sits on its own site SehSite of 0.48 um by 7.56 um, so a block can mix these cells with sg13g2_stdcell logic. The first cell is sehlat_1, a latch that is transparent while GATE is high.
 
 ## 1 Setting up
 
@@ -94,7 +94,7 @@ While the latch stands open, the copy written through a single pass device creep
 
 A retention case that fails and is listed on signoff/pending under sehlat_1:retention:CORNER/CASE is printed as a known miss. An unlisted failure, or a listed case that passes, fails the test.
 
-The flip-flop benches have one command each in benches/ (capture.py, scan_shift.py, release.py, retention.py and scan_hold.py), which exits 0 on a pass, 1 on a failure and 2 on an error. They run on build/schematic/sedff_t1_1.spice at tt and ss in `make test`, and doc/circuits.rst gives their results. The retention command passes a failing case that signoff/pending lists under CELL:retention:CORNER/CASE, as the latch test does. The scan-hold time at ss is reported and gates nothing.
+The flip-flop benches have one command each in benches/ (capture.py, scan_shift.py, release.py, retention.py and scan_hold.py), which exits 0 on a pass, 1 on a failure and 2 on an error. They run on build/schematic/sedff_t1_1.spice at tt and ss in `make test`, and doc/circuits.rst gives their results. The retention command passes a failing case that signoff/pending lists under CELL:retention:CORNER/CASE, as the latch test does. The scan-hold time at ss is the longest time for which CNF may stay high, measured with the clock stopped, and gates nothing in CI. With CK running Q is lost sooner (doc/circuits.rst, Section 3).
 
 ## 7 Characterisation
 
@@ -112,7 +112,7 @@ The figures are defined as follows.
 | pulse width of GATE | shortest high pulse, 50 % to 50 %, that writes D over the opposite bit with a GATE to Q delay at most 10 % above that of a long pulse, the larger of the two bits |
 | pin capacitance | charge from the pin's source over the swing, averaged over the held states at every slew and, for D, the open state at the lightest load, with the extremes as the range |
 | hidden energy | D toggling while the latch holds, and GATE closing and opening with D equal to Q |
-| leakage | power from every source at the DC point of each of the six states |
+| leakage | power from every source at the DC point of each of the six states, the settled figure of a state held long enough for PDH and NDH to stop moving. For some microseconds after a write the cell draws more than that, which neither the leakage nor the internal energy includes |
 
 A pulse narrower than its ramp is drawn as a triangle at the slope of the slew, so the pulse width at slow slews is the cell's own and not the ramp's. In a held state the DC point is pinned by a source on DH at its rail, whose power is counted, because .nodeset alone let two held states fall to the other bit.
 
@@ -127,7 +127,7 @@ A flip-flop is characterised the same way, with the figures below in place of th
 | setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together |
 | setup and hold of CNF | rising CNF only, against the rising CK: setup keeps L while S is written, hold lets Q take the new S within 10 % of its settled delay |
 | pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of the delay after a 3 ns pulse |
-| leakage | eight states with CNF low, since DH has no DC point while CNF is high |
+| leakage | eight states with CNF low, since DH has no DC point while CNF is high, settled as for the latch |
 
 The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans at most 3478 session steps a corner, and each step costs 1.2 to 2 s of CPU against 0.35 s for the latch.
 
