@@ -19,8 +19,8 @@ if str(ROOT) not in sys.path:
 from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 from char import flipflop  # noqa: E402
 from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest  # noqa: E402
-from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, energy, folder, held_copy, pulse,  # noqa: E402
-                           ramp, slower)
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair_row, energy, folder,  # noqa: E402
+                           held_copy, merged_histories, pulse, ramp, slower)
 from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
                         ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
 from sim.session import Session  # noqa: E402
@@ -534,26 +534,10 @@ def passive(bench: Bench, build: Path, pin: str, level: int, held: dict, leakage
                 if max(abs(values["qhigh"] - level * bench.vdd), abs(values["qlow"] - level * bench.vdd)) > 0.5 * bench.vdd:
                     raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level} from a {history} "
                                     f"start: Q moved")
-                first_energy = energy(bench, values["supply_first"], leakage_pw, starts[1] - starts[0])
-                second_energy = energy(bench, values["supply_second"], leakage_pw, stop - starts[1])
-                first_charge = values["pin_first"] / bench.vdd / PF
-                second_charge = values["pin_second"] / bench.vdd / PF
-                rows.append({
-                    "slew": slew,
-                    "rise_power": first_energy if rising_first else second_energy,
-                    "fall_power": second_energy if rising_first else first_energy,
-                    "rise_capacitance": -(first_charge if rising_first else second_charge),
-                    "fall_capacitance": second_charge if rising_first else first_charge,
-                })
+                rows.append(edge_pair_row(bench, values, leakage_pw, starts, stop, rising_first) | {"slew": slew})
             steps += session.steps
         found[history] = rows
-    rows = []
-    for points in zip(*(found[history] for history in HISTORIES)):
-        row = slower(list(points), ("rise_power", "fall_power"))
-        row["rise_capacitance"] = [point["rise_capacitance"] for point in points]
-        row["fall_capacitance"] = [point["fall_capacitance"] for point in points]
-        rows.append(row)
-    return {"pin": pin, "level": level, "rows": rows, "steps": steps}
+    return {"pin": pin, "level": level, "rows": merged_histories(found), "steps": steps}
 
 
 # ------------------------------------------------------------------------

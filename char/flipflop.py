@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest
-from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, energy, folder, held_copy, inner_nets,
-                           pulse, ramp, slower)
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair_row, energy, folder,
+                           held_copy, inner_nets, merged_histories, pulse, ramp, slower)
 from sim.runner import (Corner, instance_line, logic_level, models_path, ngspice, parse_measurements,
                         prepare_folder, write_deck)
 from sim.session import Session
@@ -823,26 +823,10 @@ def passive(bench: FlipFlopBench, build: Path, pin: str, level: int, held: dict,
                     if max(abs(value - level * bench.vdd) for value in extremes) > 0.5 * bench.vdd:
                         raise CharError(f"{bench.cell} {bench.corner.name} {pin} edges at {level} from a {history} "
                                         f"start: {output} moved")
-                first_energy = energy(bench, values["supply_first"], leakage_pw, starts[1] - starts[0])
-                second_energy = energy(bench, values["supply_second"], leakage_pw, stop - starts[1])
-                first_charge = values["pin_first"] / bench.vdd / PF
-                second_charge = values["pin_second"] / bench.vdd / PF
-                rows.append({
-                    "slew": slew,
-                    "rise_power": first_energy if rising_first else second_energy,
-                    "fall_power": second_energy if rising_first else first_energy,
-                    "rise_capacitance": -(first_charge if rising_first else second_charge),
-                    "fall_capacitance": second_charge if rising_first else first_charge,
-                })
+                rows.append(edge_pair_row(bench, values, leakage_pw, starts, stop, rising_first) | {"slew": slew})
             steps += session.steps
         found[history] = rows
-    rows = []
-    for points in zip(*(found[history] for history in HISTORIES)):
-        row = slower(list(points), ("rise_power", "fall_power"))
-        row["rise_capacitance"] = [point["rise_capacitance"] for point in points]
-        row["fall_capacitance"] = [point["fall_capacitance"] for point in points]
-        rows.append(row)
-    return {"pin": pin, "level": level, "rows": rows, "steps": steps}
+    return {"pin": pin, "level": level, "rows": merged_histories(found), "steps": steps}
 
 
 PIN_SEQUENCE = (SELECT, SCAN_P, SPLIT, DATA)

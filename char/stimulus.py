@@ -137,6 +137,39 @@ def slower(rows: list, keys: tuple) -> dict:
     return found
 
 
+def edge_pair_row(bench, values: dict, leakage_pw: float, starts: tuple, stop: float, rising_first: bool) -> dict:
+    """Energy and pin charge over swing of each edge of a pair that leaves the outputs.
+
+    values holds supply_first, supply_second, pin_first and pin_second,
+    integrated from starts[0] to starts[1] and from starts[1] to stop.
+    """
+    first_energy = energy(bench, values["supply_first"], leakage_pw, starts[1] - starts[0])
+    second_energy = energy(bench, values["supply_second"], leakage_pw, stop - starts[1])
+    first_charge = values["pin_first"] / bench.vdd / PF
+    second_charge = values["pin_second"] / bench.vdd / PF
+    return {
+        "rise_power": first_energy if rising_first else second_energy,
+        "fall_power": second_energy if rising_first else first_energy,
+        "rise_capacitance": -(first_charge if rising_first else second_charge),
+        "fall_capacitance": second_charge if rising_first else first_charge,
+    }
+
+
+def merged_histories(found: dict) -> list:
+    """Edge-pair rows of every history merged point by point.
+
+    Each row keeps the larger energy of the histories and the pin
+    capacitance of each, as a list.
+    """
+    rows = []
+    for points in zip(*(found[history] for history in HISTORIES)):
+        row = slower(list(points), ("rise_power", "fall_power"))
+        row["rise_capacitance"] = [point["rise_capacitance"] for point in points]
+        row["fall_capacitance"] = [point["fall_capacitance"] for point in points]
+        rows.append(row)
+    return rows
+
+
 # ------------------------------------------------------------------------
 # Netlist of the cell
 # ------------------------------------------------------------------------
