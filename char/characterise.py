@@ -19,8 +19,8 @@ if str(ROOT) not in sys.path:
 from cells.table import TableError, latch_pins, read_entry  # noqa: E402
 from char import flipflop  # noqa: E402
 from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest  # noqa: E402
-from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair_row, energy, folder,  # noqa: E402
-                           held_copy, merged_histories, pulse, ramp, slower)
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair, edge_pair_row, energy,  # noqa: E402
+                           folder, held_copy, merged_histories, pulse, ramp, slower)
 from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
                         ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
 from sim.session import Session  # noqa: E402
@@ -516,17 +516,8 @@ def passive(bench: Bench, build: Path, pin: str, level: int, held: dict, leakage
         with Session(folder(build, bench.cell, bench.corner, f"passive_{pin}_{level}_{history}"),
                      bench.deck(f"{pin} edges at {level} from a {history} start", waves, held[history])) as session:
             for slew in slews:
-                window = bench.window(slew, 0.0)
-                first = lead + ramp(slew) / 2
-                second = first + window
-                stop = second + window
-                starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
-                parameters = edge(pin, 0, first, slew) | edge(pin, 1, second, slew)
-                measures = [
-                    f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
-                    f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
-                    f"meas tran pin_first integ i(v{pin}) from={starts[0]:.6g} to={starts[1]:.6g}",
-                    f"meas tran pin_second integ i(v{pin}) from={starts[1]:.6g} to={stop:.6g}",
+                parameters, window, starts, stop, measures = edge_pair(bench, pin, slew, lead)
+                measures += [
                     f"meas tran qlow min v(q) from={starts[0]:.6g} to={stop:.6g}",
                     f"meas tran qhigh max v(q) from={starts[0]:.6g} to={stop:.6g}",
                 ]

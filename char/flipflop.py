@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char.search import SearchError, bounded, interpolate, largest, mean, most_trials, serpentine, smallest
-from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair_row, energy, folder,
-                           held_copy, inner_nets, merged_histories, pulse, ramp, slower)
+from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair, edge_pair_row, energy,
+                           folder, held_copy, inner_nets, merged_histories, pulse, ramp, slower)
 from sim.runner import (Corner, instance_line, logic_level, models_path, ngspice, parse_measurements,
                         prepare_folder, write_deck)
 from sim.session import Session
@@ -802,18 +802,7 @@ def passive(bench: FlipFlopBench, build: Path, pin: str, level: int, held: dict,
                      bench.deck(f"{pin} edges at {level} from a {history} start", waves, [instance],
                                 {"": held[history][state]})) as session:
             for slew in slews:
-                window = bench.window(slew, 0.0)
-                first = lead + ramp(slew) / 2
-                second = first + window
-                stop = second + window
-                starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
-                parameters = edge(net, 0, first, slew) | edge(net, 1, second, slew)
-                measures = [
-                    f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
-                    f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
-                    f"meas tran pin_first integ i(v{net}) from={starts[0]:.6g} to={starts[1]:.6g}",
-                    f"meas tran pin_second integ i(v{net}) from={starts[1]:.6g} to={stop:.6g}",
-                ]
+                parameters, window, starts, stop, measures = edge_pair(bench, net, slew, lead)
                 for output in OUTPUTS:
                     measures += [f"meas tran low_{output.lower()} min v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}",
                                  f"meas tran high_{output.lower()} max v({output.lower()}) from={starts[0]:.6g} to={stop:.6g}"]

@@ -137,6 +137,27 @@ def slower(rows: list, keys: tuple) -> dict:
     return found
 
 
+def edge_pair(bench, net: str, slew: float, lead: float) -> tuple:
+    """Parameters, window, edge starts, stop and supply and pin measures of an edge pair on net.
+
+    The second edge comes one window after the first, and the run stops
+    one window after the second.
+    """
+    window = bench.window(slew, 0.0)
+    first = lead + ramp(slew) / 2
+    second = first + window
+    stop = second + window
+    starts = (first - ramp(slew) / 2, second - ramp(slew) / 2)
+    parameters = edge(net, 0, first, slew) | edge(net, 1, second, slew)
+    measures = [
+        f"meas tran supply_first integ i(vvdd) from={starts[0]:.6g} to={starts[1]:.6g}",
+        f"meas tran supply_second integ i(vvdd) from={starts[1]:.6g} to={stop:.6g}",
+        f"meas tran pin_first integ i(v{net}) from={starts[0]:.6g} to={starts[1]:.6g}",
+        f"meas tran pin_second integ i(v{net}) from={starts[1]:.6g} to={stop:.6g}",
+    ]
+    return parameters, window, starts, stop, measures
+
+
 def edge_pair_row(bench, values: dict, leakage_pw: float, starts: tuple, stop: float, rising_first: bool) -> dict:
     """Energy and pin charge over swing of each edge of a pair that leaves the outputs.
 
