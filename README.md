@@ -104,8 +104,8 @@ The figures are defined as follows.
 
 | Figure | Definition |
 |---|---|
-| D to Q delay, transition and energy | latch open, D rises then falls, kit's 7 by 7 index |
-| GATE to Q delay, transition and energy | latch holds the bit opposite to D, GATE opens, kit's 7 by 7 index |
+| D to Q delay, transition and energy | latch open from its DC point, D rises then falls and, in a second session, falls then rises, kit's 7 by 7 index |
+| GATE to Q delay, transition and energy | latch holds the bit opposite to D at its DC point, GATE opens, closes, D turns round and GATE opens again, in both orders of bits, kit's 7 by 7 index |
 | internal energy | energy from VDD over the edge window, less the cell's leakage (its Liberty figure) over the window and, for a rising output, the load's CV2 |
 | setup of D | smallest margin from D to the falling GATE at which Q takes the new level with a D to Q delay at most 10 % above its settled value, 3 by 3 |
 | hold of D | smallest margin from the falling GATE to D at which Q keeps the old level and moves less than 10 % of VDD towards the new one, 3 by 3 |
@@ -123,7 +123,7 @@ A flip-flop is characterised the same way, with the figures below in place of th
 | Figure | Definition |
 |---|---|
 | CK to Q, SCO_PDH and SCO_NDH delay, transition and energy | CK rises with CNF low and D opposite to the stored bit, kit's 7 by 7 index |
-| CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell |
+| CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell, and from the DC point with S shifted in |
 | setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together |
 | setup and hold of CNF | rising CNF only, against the rising CK: setup keeps L while S is written, hold lets Q take the new S within 10 % of its settled delay |
 | pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of the delay after a 3 ns pulse |
