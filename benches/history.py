@@ -11,6 +11,10 @@
 #   sedff_t1_1:ss/ck_q_fall_held     CK to Q fall, slew 0.0186 ns, 1 fF on
 #                                    every output, after Q held 1 for 10 us
 #                                    with CK running at 100 MHz and D steady
+#   sedff_t1_1:ss/ck_sco_pdh_rise_held
+#                                    CK to SCO_PDH rise, slew 0.0186 ns,
+#                                    23.4 fF on every output, after a 0 held
+#                                    for 10 us in the same way
 #   sehlat_1:tt/hold_d_rise_fresh    hold of a rising D (slew 0.0186 ns)
 #                                    against GATE closing with slew
 #                                    2.5074 ns, GATE having opened 5 ns
@@ -206,28 +210,41 @@ def bisect(passes, low: float, high: float, resolution: float = RESOLUTION_NS) -
 # Cases
 # ------------------------------------------------------------------------
 
-def ck_q_fall_held(corner, netlist: Path, build: Path, cell) -> dict:
-    """CK to Q fall after Q held 1 for 10 us with CK running at 100 MHz and D steady."""
+def clocked_hold(corner, netlist: Path, build: Path, cell, output: str, held: int, load_pf: float) -> dict:
+    """CK to output delay after the bit held was held for 10 us with CK running at 100 MHz and D steady."""
     vdd, slew = corner.vdd, 0.0186
     edges = []
     for cycle in range(1001):
         edges += [(5.0 + 10 * cycle, 1, slew), (10.0 + 10 * cycle, 0, slew)]
     measured_edge = 5.0 + 10 * 1001
     edges.append((measured_edge, 1, slew))
+    way = "fall" if held else "rise"
+    name = f"ck_{output}_{way}_held"
     body = [f"vck ck 0 pwl({pwl(0, edges, vdd)})",
-            f"vd d 0 pwl({pwl(1, [(measured_edge - 5.0, 0, slew)], vdd)})",
-            "vse se 0 0", f"vseb seb 0 {vdd:g}", f"vsci sci 0 pwl({pwl(0, [(measured_edge - 5.0, 1, slew)], vdd)})",
-            "vcnf cnf 0 0", flipflop_line(netlist), *loads("", 1e-15),
+            f"vd d 0 pwl({pwl(held, [(measured_edge - 5.0, 1 - held, slew)], vdd)})",
+            "vse se 0 0", f"vseb seb 0 {vdd:g}",
+            f"vsci sci 0 pwl({pwl(1 - held, [(measured_edge - 5.0, held, slew)], vdd)})",
+            "vcnf cnf 0 0", flipflop_line(netlist), *loads("", load_pf * 1e-12),
             f".tran 10p {measured_edge + 3:.6f}n 0 50p"]
     start = measured_edge - 0.2
     measures = [f".meas tran delay trig v(ck) val={vdd / 2:g} td={start:.6f}n rise=1 "
-                f"targ v(q) val={vdd / 2:g} td={start:.6f}n fall=1",
-                f".meas tran before find v(q) at={measured_edge - 0.5:.6f}n"]
-    values = simulate(Deck("ck_q_fall_held", "sedff_t1_1", corner, netlist, body, measures, ["delay", "before"]), build)
-    if values["before"] < 0.9 * vdd:
-        raise HistoryError(f"Q does not hold 1 before the measured edge: {values['before']:.3f} V")
-    table = lookup(child_table(timing(cell, "Q", "CK", "rising_edge"), "cell_fall"), slew, 0.001)
+                f"targ v({output}) val={vdd / 2:g} td={start:.6f}n {way}=1",
+                f".meas tran before find v({output}) at={measured_edge - 0.5:.6f}n"]
+    values = simulate(Deck(name, "sedff_t1_1", corner, netlist, body, measures, ["delay", "before"]), build)
+    if abs(values["before"] - held * vdd) > 0.1 * vdd:
+        raise HistoryError(f"{output} does not hold {held} before the measured edge: {values['before']:.3f} V")
+    table = lookup(child_table(timing(cell, output.upper(), "CK", "rising_edge"), f"cell_{way}"), slew, load_pf)
     return {"figure": values["delay"] / NS, "liberty": table, "unit": "ns"}
+
+
+def ck_q_fall_held(corner, netlist: Path, build: Path, cell) -> dict:
+    """CK to Q fall at 1 fF after Q held 1 for 10 us."""
+    return clocked_hold(corner, netlist, build, cell, "q", 1, 0.001)
+
+
+def ck_sco_pdh_rise_held(corner, netlist: Path, build: Path, cell) -> dict:
+    """CK to SCO_PDH rise at 23.4 fF after SCO_PDH held 0 for 10 us."""
+    return clocked_hold(corner, netlist, build, cell, "sco_pdh", 0, 0.0234)
 
 
 def hold_d_rise_fresh(corner, netlist: Path, build: Path, cell) -> dict:
@@ -343,6 +360,7 @@ def ck_high_pulse(corner, netlist: Path, build: Path, cell) -> dict:
 
 CASES = {
     "sedff_t1_1:ss/ck_q_fall_held":   ck_q_fall_held,
+    "sedff_t1_1:ss/ck_sco_pdh_rise_held": ck_sco_pdh_rise_held,
     "sehlat_1:tt/hold_d_rise_fresh":  hold_d_rise_fresh,
     "sedff_t1_1:ss/ck_q_rise_energy": ck_q_rise_energy,
     "sedff_t1_1:ss/ck_high_pulse":    ck_high_pulse,

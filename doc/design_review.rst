@@ -365,7 +365,7 @@ Every table is now taken at both ends of the history, a bit written a few ns bef
 
 Two further faults were found while this was built. The flip-flop's settle run wrote with 1 ns CK pulses, shorter than the 1.09 ns that a write needs at ss, so its states never held a bit other than the power-up one, and a settle that wrote L and S apart failed at ss. Its pulses are now 2 ns. The reference delay of the CK pulse search came from a pulse of 1 ns plus two ramps, which at ss is itself too short to write cleanly and made the search lenient (951 ps at ss against 1093 ps from the bench). The reference pulse is now 3 ns plus two ramps.
 
-The four cases of the bench run in `make test` through tests/test_history.py, and a case that fails stands on signoff/pending under CELL:history:CORNER/CASE. Against the Liberty that the mended characteriser wrote, all four pass (README Section 7). The first mended run, before the reference pulse was lengthened, still failed the pulse case at 951.2 ps against 1093.0 ps, which is how that fault was found.
+Sign-off's arcs check simulates one history, a write shortly before the edge. With the tables bounded, it found the CK to Q fall of sedff_t1_1 at ss 6 to 11 % above its own runs and the CK to SCO_PDH rise 5.1 % above, in the CI run of .ci/run on commit acae375. A fifth case of the bench, CK to SCO_PDH rise at 23.4 fF after a 0 held for 10 us with CK running, gave 468.4 ps against 462.2 ps in the table, where the arcs check gave 439.8 ps. Those items stand on signoff/pending with a 'tool:' reason, and the two held cases of the bench stand in for them. The five cases of the bench run in `make test` through tests/test_history.py, and a case that fails stands on signoff/pending under CELL:history:CORNER/CASE. Against the Liberty that the mended characteriser wrote, all of them pass (README Section 7). The first mended run, before the reference pulse was lengthened, still failed the pulse case at 951.2 ps against 1093.0 ps, which is how that fault was found.
 
 8 Scan outputs at slow devices and 25 C
 =======================================

@@ -109,12 +109,12 @@ def test_unknown_case_fails():
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    """Every case, run four at a time."""
+    """Every case, run five at a time."""
     for library in history.LIBRARIES.values():
         if not library.is_file():
             pytest.fail(f"{library} missing: run make first")
     build = tmp_path_factory.mktemp("history")
-    found = run_pool(lambda name: history.run_case(name, build=build), list(history.CASES), 4)
+    found = run_pool(lambda name: history.run_case(name, build=build), list(history.CASES), 5)
     return dict(zip(history.CASES, found))
 
 

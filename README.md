@@ -138,13 +138,14 @@ The table below gives the figures of the `make liberty` run that wrote the commi
 | steps | 882 | 915 | 1384 | 1616 |
 | mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.66 % to +0.20 % | -4.44 % to -0.05 % | -10.05 % to +2.32 % | -10.69 % to +2.24 % |
 
-Both cells at both corners took 845.0 s of wall time and 4042.6 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.7 % below ngspice for the latch, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. The largest errors of the flip-flop are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the same cause. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs.
+Both cells at both corners took 845.0 s of wall time and 4042.6 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.7 % below ngspice for the latch, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. The largest errors of the flip-flop are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the same cause. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs. It simulates one history of the stored bit, a write shortly before the edge, so at ss it finds the CK to Q fall of sedff_t1_1 6 to 11 % and its CK to SCO_PDH rise 5.1 % above its own runs, where the table holds the slower rested bit. Those items stand on signoff/pending with a 'tool:' reason, and the history bench below stands in for them.
 
-benches/history.py checks four figures against the built Liberty after histories that the characteriser does not set up, each within 5 % or 2 ps (5 % for the energy), and `make test` runs it. The table gives its run on the extracted netlists and the Liberty of the characterisation above.
+benches/history.py checks five figures against the built Liberty after histories that the characteriser does not set up, each within 5 % or 2 ps (5 % for the energy), and `make test` runs it. The table gives its run on the extracted netlists and the Liberty of the characterisation above.
 
 | Case | Simulated | Liberty |
 |---|---|---|
 | sedff_t1_1 at ss, CK to Q fall at 0.0186 ns and 1 fF, after Q held 1 for 10 us with CK at 100 MHz and D steady | 557.8 ps | 568.9 ps |
+| sedff_t1_1 at ss, CK to SCO_PDH rise at 0.0186 ns and 23.4 fF, after a 0 held for 10 us in the same way | 468.4 ps | 462.2 ps |
 | sehlat_1 at tt, hold of a rising D at 0.0186 ns against GATE at 2.5074 ns, GATE opened 5 ns before the close | 267.6 ps | 260.0 ps |
 | sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, the larger of a write 4 ns and 10 us before | 40.6 fJ | 41.7 fJ |
 | sedff_t1_1 at ss, shortest CK high pulse at 0.0186 ns writing both bits, the larger of a write 4 ns and 2 us before | 1093.0 ps | 1116.2 ps |
