@@ -13,7 +13,7 @@ make test
 
 `make` creates the Python environments when they are missing, writes the schematics, layouts and LEF abstracts into build/, extracts each layout with `signoff extract`, characterises the extracted netlists, writes the Liberty files, Verilog models and datasheets, and routes the block of Section 8. It rebuilds only what has changed. `make test` runs the unit tests and schematic benches with pytest, then runs `signoff run signoff/sehcells.toml`, keeps its output in build/signoff.log and prints signoff/pending.
 
-CI runs .ci/run on a clean clone, which took 1581 s on 8 cores on commit 2b6e423. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation and the block as stages of their own. It prints the wall and CPU time of each stage and ends with signoff/pending.
+CI runs .ci/run on a clean clone, which took 1816 s on 8 cores on commit 8cb6036, 773 s of it in the characterisation and 931 s in the tests and sign-off. It installs any missing Debian package it uses, checks that every tool is on PATH, and runs both commands with an empty HOME, with the characterisation and the block as stages of their own. It prints the wall and CPU time of each stage and ends with signoff/pending.
 
 ## 2 Tools
 
