@@ -383,6 +383,18 @@ def listed_misses(kind: str, cases, path: Path = ROOT / "signoff" / "pending") -
     return rows
 
 
+def listed_reason(result: dict, misses: dict):
+    """The pending reason of a listed case that fails, or None for a case that is not listed.
+
+    A listed case that passes is an error, because its row must go.
+    """
+    if result["case"] not in misses:
+        return None
+    if result["passed"]:
+        raise HistoryError(f"{result['case']} passes, and its pending row must be removed")
+    return misses[result["case"]]
+
+
 def verdict(result: dict) -> dict:
     """Whether the figure lies within 5 % or 2 ps of the Liberty, on either side."""
     figure, table = result["figure"], result["liberty"]

@@ -293,7 +293,7 @@ def tables_of(bench: FlipFlopBench, rows: list, keys: tuple, label: str) -> dict
 CLOCK_STARTS = (State(d=1, s=0), State(d=0, s=1))
 
 
-def clock_rows(bench: FlipFlopBench, build: Path, state: State, nodes: dict, leakage_pw: float) -> list:
+def clock_rows(bench: FlipFlopBench, build: Path, state: State, nodes: dict, leakage_pw: float) -> tuple:
     """Rows of CK to every output from one rested state: two rising CK edges.
 
     The first edge writes D over the bit that has rested, CK falls, D
@@ -1000,9 +1000,9 @@ def pinned(state: State) -> dict:
 def rest(bench: FlipFlopBench, build: Path, fresh: dict) -> dict:
     """Node voltages of every held state at its DC point, where PDH and NDH have stopped moving.
 
-    One operating point holds every state, each with the nodes of pinned
-    at their rails and .nodeset elsewhere at the levels of a real write.
-    The pinned nodes keep their rail values.
+    One operating point holds every state, each with the nodes that
+    pinned names held at their rails by sources and .nodeset elsewhere at
+    the levels of a real write. The pinned nodes keep their rail values.
     """
     run_folder = prepare_folder(folder(build, bench.cell, bench.corner, "rest"))
     nets = inner_nets(bench.netlist, bench.cell)

@@ -36,10 +36,9 @@ def results(tmp_path_factory):
 
 @pytest.mark.parametrize("name", list(cold.CASES))
 def test_case_against_the_slow_liberty(name, results):
-    misses = history.listed_misses("cold", cold.CASES)
     result = results[name]
     print(history.line(result))
-    if name in misses:
-        assert not result["passed"], f"{name} passes, and its pending row must be removed"
-        pytest.xfail(f"listed miss: {misses[name]}")
+    reason = history.listed_reason(result, history.listed_misses("cold", cold.CASES))
+    if reason:
+        pytest.xfail(f"listed miss: {reason}")
     assert result["passed"], history.line(result)

@@ -98,6 +98,19 @@ def test_pending_rows_of_a_kind_are_read(tmp_path):
         history.listed_misses("history", history.CASES, tmp_path / "none")
 
 
+@pytest.mark.parametrize("passed, listed, reason", [(False, True, "known"), (True, False, None), (False, False, None)])
+def test_listed_reason(passed, listed, reason):
+    misses = {"sedff_t1_1:ss/ck_high_pulse": "known"} if listed else {}
+    result = {"case": "sedff_t1_1:ss/ck_high_pulse", "passed": passed}
+    assert history.listed_reason(result, misses) == reason
+
+
+def test_listed_case_that_passes_fails():
+    with pytest.raises(history.HistoryError, match="pending row must be removed"):
+        history.listed_reason({"case": "sedff_t1_1:ss/ck_high_pulse", "passed": True},
+                              {"sedff_t1_1:ss/ck_high_pulse": "known"})
+
+
 def test_unknown_case_fails():
     with pytest.raises(history.HistoryError, match="unknown case"):
         history.run_case("sehlat_1:tt/nokit")
@@ -120,10 +133,9 @@ def results(tmp_path_factory):
 
 @pytest.mark.parametrize("name", list(history.CASES))
 def test_case_against_the_liberty(name, results):
-    misses = history.listed_misses("history", history.CASES)
     result = results[name]
     print(history.line(result))
-    if name in misses:
-        assert not result["passed"], f"{name} passes, and its pending row must be removed"
-        pytest.xfail(f"listed miss: {misses[name]}")
+    reason = history.listed_reason(result, history.listed_misses("history", history.CASES))
+    if reason:
+        pytest.xfail(f"listed miss: {reason}")
     assert result["passed"], history.line(result)
