@@ -22,7 +22,8 @@ from char.search import SearchError, bounded, interpolate, largest, mean, most_t
 from char.stimulus import (HISTORIES, NS, PF, CharError, Wave, edge, edge_pair, edge_pair_row, energy,  # noqa: E402
                            folder, held_copy, merged_histories, pulse, ramp, slower)
 from sim.runner import (Corner, SimError, instance_line, load_corners, logic_level, models_path,  # noqa: E402
-                        ngspice, parse_measurements, pool_size, prepare_folder, run_pool, write_deck)
+                        ngspice, parse_measurements, pool_size, prepare_folder, run_pool, run_when_ready,
+                        write_deck)
 from sim.session import Session  # noqa: E402
 
 SETTINGS = ROOT / "char" / "settings.toml"
@@ -767,15 +768,14 @@ def characterise(cells: list, corner_names: list, netlists: Path, build: Path, j
         echo(f"char {bench.cell} {bench.corner.name} {name}: {result['steps']} steps, {time.monotonic() - started:.1f} s")
         return result
 
-    # Each round runs the sessions whose inputs are done
-    while work:
-        ready = [item for item in work if all(need in figures.get((item[0].cell, item[0].corner.name), {})
-                                              for need in item[2])]
-        if not ready:
-            raise CharError(f"sessions {', '.join(item[1] for item in work)} wait for results that no session makes")
-        for (bench, name, _, _), result in zip(ready, run_pool(perform, ready, jobs)):
-            figures.setdefault((bench.cell, bench.corner.name), {})[name] = result
-        work = [item for item in work if not any(item is done for done in ready)]
+    # A session starts as soon as the sessions whose results it takes are done
+    def ready(item):
+        return all(need in figures.get((item[0].cell, item[0].corner.name), {}) for need in item[2])
+
+    def finish(item, result):
+        figures.setdefault((item[0].cell, item[0].corner.name), {})[item[1]] = result
+
+    run_when_ready(perform, work, ready, finish, jobs)
     reports = {}
     for bench in benches + flops:
         parts = figures[(bench.cell, bench.corner.name)]

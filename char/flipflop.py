@@ -215,26 +215,43 @@ def timed(net: str, start: int, changes: list, slew_ns: float, timing: str = "")
 # Held states
 # ------------------------------------------------------------------------
 
-def settle(bench: FlipFlopBench, build: Path, state: State) -> dict:
-    """Inner node voltages of a state reached by real writes, read 4 ns after the last.
+def settle_schedule(state: State) -> tuple:
+    """Edges (ns, level), start levels and read time (ns) of the settle run of state.
 
-    L is written first with CNF low. CNF rises when S must differ, S is
-    written, and the inputs and CK then go to the state's levels. Each CK
-    pulse is 2 ns high, longer than the shortest pulse that writes at ss.
+    The selected input starts at the complement of L, and a CK pulse at
+    1 ns writes it into L and S with CNF low, over whatever bit the
+    operating point held. A pulse at 5 ns writes L over it, so that L
+    and S flip. Where S differs, CNF rises, and a pulse at 9 ns writes S
+    over L. The inputs go to the state's levels 2.5 ns after the last
+    rising CK edge, CK ends at the state's level, and the nodes are read
+    6 ns after that edge.
+    """
+    written = (SCAN_P, SCAN_N) if state.se else (DATA,)
+    apart = state.l != state.s
+    last = 9.0 if apart else 5.0
+    turns = [(3.5, state.l)] + ([(8.0, state.s)] if apart else [])
+    schedule = {pin: turns + [(last + 2.5, state.inputs()[pin])] for pin in written}
+    clock = [(1.0, 1), (3.0, 0), (5.0, 1), (7.0, 0)] + ([(9.0, 1), (11.0, 0)] if apart else [])
+    schedule |= {
+        CLOCK: clock if state.ck == 0 else clock[:-1],
+        SPLIT: [(7.5, 1)] if apart else [(last + 2.5, state.cnf)],
+    }
+    return schedule, {pin: 1 - state.l for pin in written} | {CLOCK: 0, SPLIT: 0}, last + 6.0
+
+
+def settle(bench: FlipFlopBench, build: Path, state: State) -> dict:
+    """Inner node voltages of a state reached by real writes, read 6 ns after the last.
+
+    SE and SEB sit at the state's levels throughout, and the bits go in
+    through the input that SE selects: D, or SCI_PDH and SCI_NDH, each
+    written over its complement as settle_schedule gives. Each CK pulse
+    is 2 ns high, longer than the shortest pulse that writes at ss.
     Nodes written through one pass device are left where the writes
     leave them, which differs from a DC solution.
     """
     quick = bench.quick
-    ends_low = state.ck == 0
     final = state.inputs()
-    schedule = {
-        DATA:       [(4.0, state.s), (7.5, state.d)],
-        CLOCK:      [(1.0, 1), (3.0, 0), (5.0, 1)] + ([(7.0, 0)] if ends_low else []),
-        SPLIT:      [(3.5, 1)] if state.l != state.s else [(7.5, state.cnf)],
-        SELECT:     [(7.5, state.se)],
-        SELECT_BAR: [(7.5, 1 - state.se)],
-    }
-    starts = {DATA: state.l, CLOCK: 0, SPLIT: 0, SELECT: 0, SELECT_BAR: 1}
+    schedule, starts, read = settle_schedule(state)
     waves, values = [], {}
     for pin in INPUTS:
         if pin in schedule:
@@ -246,9 +263,9 @@ def settle(bench: FlipFlopBench, build: Path, state: State) -> dict:
 
     nets = inner_nets(bench.netlist, bench.cell)
     names = [f"node{number}" for number in range(len(nets))]
-    tail = [f".meas tran {name} find v(xdut.{net}) at=11n" for name, net in zip(names, nets)]
-    tail += [f".meas tran end_{pin.lower()} find v({pin.lower()}) at=11n" for pin in OUTPUTS]
-    tail.append(".tran 10p 11.2n 0 100p")
+    tail = [f".meas tran {name} find v(xdut.{net}) at={read:g}n" for name, net in zip(names, nets)]
+    tail += [f".meas tran end_{pin.lower()} find v({pin.lower()}) at={read:g}n" for pin in OUTPUTS]
+    tail.append(f".tran 10p {read + 0.2:g}n 0 100p")
     instance = Instance(state=state)
     deck = bench.deck(f"settle {state.name}", waves, [instance], values=values, tail=tail)
     run_folder = folder(build, bench.cell, bench.corner, f"settle_{state.name}")
@@ -394,7 +411,8 @@ def settle_time(bench: FlipFlopBench, clock: dict, load: float) -> float:
     return slowest * NS
 
 
-def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, leakage_pw: float) -> tuple:
+def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, leakage_pw: float,
+                  turn: float | None = None) -> tuple:
     """Rows of the release just after a shift.
 
     Two instances hold L = S with CNF high, one at 0 and one at 1. CK
@@ -404,9 +422,10 @@ def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, le
     which is slower than a release with CK high.
 
     D turns against S, and the scan inputs with it, halfway between the
-    CK fall and the release, so the open master holds the other bit. That
-    is the side state in which sign-off's arcs check found the release
-    slowest.
+    CK fall and the release, or turn (s) before the 50 % point of CNF,
+    so the open master holds the other bit. On the extracted netlist the
+    master's swing reaches the slave's nodes through the wiring, and it
+    slows the release most when D turns a few hundred ps before it.
     """
     instances = pair(list(RELEASE_STATES), (DATA, SCAN_P, SCAN_N, "VDD"))
     rising, falling = instances
@@ -417,7 +436,7 @@ def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, le
     lead = bench.settings["simulator"]["lead"] * NS
 
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, "release_fresh"),
+    with Session(folder(build, bench.cell, bench.corner, release_name("fresh", turn)),
                  bench.deck("CNF to Q after a shift", waves, instances,
                             {instance.suffix: held[instance.state] for instance in instances})) as session:
         for slew, load in grid(bench):
@@ -425,7 +444,8 @@ def release_fresh(bench: FlipFlopBench, build: Path, held: dict, clock: dict, le
             clock_down = lead + settle
             release = clock_down + settle + ramp(slew) / 2
             parameters = (edge("ck", 0, lead, bench.quick) | edge("ck", 1, clock_down, bench.quick)
-                          | edge("d", 0, clock_down + settle / 2, bench.quick) | edge("cnf", 0, release, slew))
+                          | edge("d", 0, clock_down + settle / 2 if turn is None else release - turn, bench.quick)
+                          | edge("cnf", 0, release, slew))
             values = release_step(bench, session, instances, parameters, slew, load, release, leakage_pw)
             rows.append(values | {"settle": settle / NS})
         steps = session.steps
@@ -464,10 +484,25 @@ def release_step(bench: FlipFlopBench, session: Session, instances: list, parame
             "fall_power": energy(bench, values[f"charge{falling.suffix}"], leakage_pw, stop - start)}
 
 
+def release_name(history: str, turn: float | None) -> str:
+    """Name of a release session: its history, and when D turns if it does."""
+    return f"release_{history}" if turn is None else f"release_{history}_turn_{round(turn / NS * 1e3)}ps"
+
+
+def release_turns(bench: FlipFlopBench) -> list:
+    """Times (s) before the 50 % point of CNF at which D turns against S in the release sessions."""
+    return [turn * NS for turn in bench.settings["flipflop"]["data_turns"]]
+
+
+def release_names(bench: FlipFlopBench) -> list:
+    """Every release session: each history with D steady, and the fresh one with each turn of D."""
+    return ([release_name(history, None) for history in HISTORIES]
+            + [release_name("fresh", turn) for turn in release_turns(bench)])
+
+
 # States at the release after a shift: CK low, CNF high, S shifted in,
 # L still the old bit, and D and SCI turned against S
 SHIFTED_STATES = (State(cnf=1, d=0, s=1, l=0), State(cnf=1, d=1, s=0, l=1))
-
 
 def release_rested(bench: FlipFlopBench, build: Path, held: dict, leakage_pw: float) -> tuple:
     """Rows of the release once the shifted S has rested.
@@ -480,7 +515,7 @@ def release_rested(bench: FlipFlopBench, build: Path, held: dict, leakage_pw: fl
     lead = bench.settings["simulator"]["lead"] * NS
 
     rows = []
-    with Session(folder(build, bench.cell, bench.corner, "release_rested"),
+    with Session(folder(build, bench.cell, bench.corner, release_name("rested", None)),
                  bench.deck("CNF to Q from rest", waves, instances,
                             {instance.suffix: held[instance.state] for instance in instances})) as session:
         for slew, load in grid(bench):
@@ -491,20 +526,34 @@ def release_rested(bench: FlipFlopBench, build: Path, held: dict, leakage_pw: fl
     return rows, steps
 
 
-def release_table(bench: FlipFlopBench, build: Path, held: dict, clock: dict, leakage_pw: float) -> dict:
+RELEASE_DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RELEASE_ENERGIES = ("rise_power", "fall_power")
+
+
+def release_table(bench: FlipFlopBench, parts: dict) -> dict:
     """Delay, transition and energy from the falling CNF to Q, with CK low.
 
-    Each point is the slower and larger of a release just after a shift
-    and a release once the shifted bit has rested.
+    parts holds the rows of every release session. Each delay and
+    transition is the slowest of a release once the shifted bit has
+    rested and a release just after a shift, with D steady and with D
+    turning at every time of release_turns. The energy is the larger of
+    the two with D steady, because a D edge inside the window would add
+    the energy of the master's write. A rested release with D turning is
+    not run: with both starts, none came more than 0.1 % above the
+    slowest fresh one at any point at tt or ss.
     """
-    fresh, fresh_steps = release_fresh(bench, build, held["fresh"], clock, leakage_pw)
-    rested, rested_steps = release_rested(bench, build, held["rested"], leakage_pw)
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    rows = [slower([one, other], keys) for one, other in zip(fresh, rested)]
-    part = tables_of(bench, rows, keys, "CNF to Q")
-    return {"tables": {OUTPUT: part["tables"]}, "midpoint": {OUTPUT: part["midpoint"]},
-            "settle": [row["settle"] for row in fresh[:len(bench.settings["index"]["load"])]],
-            "steps": fresh_steps + rested_steps}
+    names = release_names(bench)
+    if missing := [name for name in names if name not in parts]:
+        raise CharError(f"{bench.cell} {bench.corner.name} CNF to Q: no rows of {', '.join(missing)}")
+    steady = [parts[release_name(history, None)]["rows"] for history in HISTORIES]
+    turned = [parts[release_name("fresh", turn)]["rows"] for turn in release_turns(bench)]
+    rows = []
+    for points in zip(*steady, *turned):
+        row = slower(list(points), RELEASE_DELAYS)
+        row |= {key: slower(list(points[:len(steady)]), (key,))[key] for key in RELEASE_ENERGIES}
+        rows.append(row)
+    part = tables_of(bench, rows, RELEASE_DELAYS + RELEASE_ENERGIES, "CNF to Q")
+    return {"tables": {OUTPUT: part["tables"]}, "midpoint": {OUTPUT: part["midpoint"]}, "steps": 0}
 
 
 # ------------------------------------------------------------------------
@@ -589,7 +638,8 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
     at most pushout above its settled value and each other output never
     moving more than glitch of VDD towards the opposite level. A margin
     must pass from a fresh and from a rested start, each against the
-    settled delays of its own start.
+    settled delays of its own start, taken with the pins moved far from
+    a CK edge at the same time as in every other run of that start.
     """
     constraint = bench.settings["constraint"]
     guesses = bench.settings["flipflop"]
@@ -616,10 +666,16 @@ def constraint_table(bench: FlipFlopBench, build: Path, case: Case, held: dict) 
             for history in HISTORIES}
 
         def run(history: str, pin_slew: float, clock_slew: float, margin: float) -> dict:
+            # The CK edge sits at one time in every run of a start, the
+            # settled one among them, so that each delay is judged against
+            # a settled delay of the same history
             if case.kind == "setup":
-                pin_middle, clock_middle = lead, lead + margin * NS
+                clock_middle = lead + far * NS
+                pin_middle = clock_middle - margin * NS
             else:
                 clock_middle, pin_middle = lead, lead + margin * NS
+            if min(pin_middle - ramp(pin_slew) / 2, clock_middle - ramp(clock_slew) / 2) <= 0:
+                raise SearchError(f"margin {margin!r} ns puts an edge before the start")
             first = min(pin_middle - ramp(pin_slew) / 2, clock_middle - ramp(clock_slew) / 2)
             stop = max(pin_middle, clock_middle) + ramp(max(slews)) + hold_window
             parameters = edge("move", 0, pin_middle, pin_slew) | edge("ck", 0, clock_middle, clock_slew)
@@ -704,7 +760,7 @@ def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) ->
     Two instances store 1 over 0 and 0 over 1, from a fresh and from a
     rested start. Every output must take the new bit with a delay from
     the rising CK at most pushout above that of a long pulse from the
-    same start.
+    same start, whose rising edge comes at the same time.
     """
     constraint = bench.settings["constraint"]
     slews = bench.settings["index"]["constraint_slew"]
@@ -717,6 +773,7 @@ def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) ->
                      (DATA, SCAN_P, SCAN_N))
     waves = bench.waves(instances, {CLOCK: ((level, 0) if high else (level, 1), "")})
     expected = [{pin: instance.state.d for pin in OUTPUTS} for instance in instances]
+    longest = (bench.settings["flipflop"]["long_pulse"] + 2 * ramp(max(slews)) / NS) * NS
 
     results, trials = [], []
     settled = {history: {} for history in HISTORIES}
@@ -728,9 +785,15 @@ def pulse_table(bench: FlipFlopBench, build: Path, polarity: str, held: dict) ->
             for history in HISTORIES}
 
         def run(history: str, slew: float, width: float) -> dict:
-            closing = lead + width * NS
+            # The rising CK edge, from which the delays run, sits at one
+            # time in every run of a start: the opening edge of a high
+            # pulse, the closing edge of a low one
+            rising = lead if high else lead + longest
+            opening, closing = (rising, rising + width * NS) if high else (rising - width * NS, rising)
+            if opening - ramp(slew) / 2 <= 0:
+                raise SearchError(f"a low pulse of {width!r} ns opens before the start")
             stop = closing + ramp(slew) + hold_window
-            parameters = pulse(lead, closing, slew, bench.vdd, "ck", level)
+            parameters = pulse(opening, closing, slew, bench.vdd, "ck", level)
             if not high:
                 parameters[level] = bench.vdd - parameters[level]
             measures = []
@@ -957,10 +1020,21 @@ def jobs(bench: FlipFlopBench, build: Path, held: dict) -> list:
     def leaks(parts):
         return mean([row["power"] for row in parts["leakage"]["states"]])
 
+    def rows_of(found):
+        return {"rows": found[0], "steps": found[1]}
+
     work = [("leakage", (), lambda parts: leakage(bench, build, held)),
             ("clock_to_outputs", ("leakage",), lambda parts: clock_table(bench, build, held, leaks(parts))),
-            ("release_to_q", ("clock_to_outputs", "leakage"),
-             lambda parts: release_table(bench, build, held, parts["clock_to_outputs"], leaks(parts)))]
+            ("release_fresh", ("clock_to_outputs", "leakage"),
+             lambda parts: rows_of(release_fresh(bench, build, held["fresh"], parts["clock_to_outputs"],
+                                                 leaks(parts)))),
+            ("release_rested", ("leakage",),
+             lambda parts: rows_of(release_rested(bench, build, held["rested"], leaks(parts))))]
+    work += [(release_name("fresh", turn), ("clock_to_outputs", "leakage"),
+              lambda parts, turn=turn: rows_of(release_fresh(bench, build, held["fresh"], parts["clock_to_outputs"],
+                                                             leaks(parts), turn)))
+             for turn in release_turns(bench)]
+    work += [("release_to_q", tuple(release_names(bench)), lambda parts: release_table(bench, parts))]
     work += [(case.name, (), lambda parts, case=case: constraint_table(bench, build, case, held)) for case in CASES]
     work += [(f"pulse_{polarity}", (), lambda parts, polarity=polarity: pulse_table(bench, build, polarity, held))
              for polarity in PULSES]
@@ -1081,7 +1155,7 @@ def planned_steps(settings: dict) -> dict:
 
     data, pairs = index["constraint_slew"], index["pair_slew"]
     counts = {"settle": len(held_states()) + 1, "clock_to_outputs": len(CLOCK_STARTS) * table,
-              "release_to_q": histories * table}
+              "release_to_q": (histories + len(settings["flipflop"]["data_turns"])) * table}
     for case in CASES:
         counts[case.name] = square(data if case.family == "data" else pairs)
     pulse_widths = [constraint["width"]] + [constraint["width"] + constraint["width_per_slew"] * abs(b - a)

@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -250,3 +250,25 @@ def run_pool(work, items: list, jobs: int | None = None) -> list:
     jobs = max(1, min(jobs or pool_size(), len(items)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(work, items))
+
+
+def run_when_ready(work, items: list, ready, finish, jobs: int | None = None) -> None:
+    """work(item) for every item, jobs at a time, each started as soon as ready(item) holds.
+
+    finish(item, result) takes each result in this thread as it comes in,
+    and ready is asked again after it, so an item may wait for others. An
+    item that can never start, or a failed work, is an error once the
+    runs already started have ended.
+    """
+    waiting = list(items)
+    running = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs or pool_size())) as pool:
+        while waiting or running:
+            for item in [item for item in waiting if ready(item)]:
+                waiting.remove(item)
+                running[pool.submit(work, item)] = item
+            if not running:
+                raise SimError(f"{len(waiting)} runs wait for results that no run makes")
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                finish(running.pop(future), future.result())

@@ -26,6 +26,7 @@ spec.loader.exec_module(verilog_writer)
 
 NETLIST   = ROOT / "build" / "extracted" / "sehlat_1.spice"
 SCHEMATIC = ROOT / "build" / "schematic" / "sedff_t1_1.spice"
+EXTRACTED_FLIPFLOP = ROOT / "build" / "extracted" / "sedff_t1_1.spice"
 TYPICAL   = ROOT / "build" / "lib" / "sehcells_typ_1p20V_25C.lib"
 RESULTS   = ROOT / "build" / "char" / "sehlat_1.tt.json"
 VDD       = 1.2
@@ -233,7 +234,7 @@ def test_session_without_ngspice_fails(tmp_path):
         reason="a latch plans 1854 steps at one corner in the worst case, 1292 over the line of 562")),
     pytest.param("flipflop", marks=pytest.mark.xfail(
         strict=True, raises=characterise.CharError,
-        reason="a flip-flop plans 3478 steps at one corner in the worst case, 2916 over the line of 562")),
+        reason="a flip-flop plans 3778 steps at one corner in the worst case, 3216 over the line of 562")),
 ])
 def test_planned_runs_within_budget(kind):
     settings = characterise.load_settings()
@@ -271,7 +272,10 @@ def test_flipflop_plan_counts_every_session():
     # -> 13 halvings), and two settled delays at each of 2 CK slews.
     assert counts["hold_select_fall"] == 33 + 3 * 41 + 2 * 2
     assert "setup_split_fall" not in counts and "hold_split_fall" not in counts
-    assert counts["clock_to_outputs"] == counts["release_to_q"] == 2 * (7 * 7 + 1)
+    # CNF to Q: both histories with D steady, and the fresh one with D
+    # turning at each of the six times of data_turns
+    assert counts["clock_to_outputs"] == 2 * (7 * 7 + 1)
+    assert counts["release_to_q"] == (2 + 6) * (7 * 7 + 1)
     assert counts["settle"] == len(flipflop.held_states()) + 1  # and the run of rested states
 
 
@@ -913,17 +917,26 @@ def schematic():
     return SCHEMATIC
 
 
-def one_point_bench(**index):
+def extracted_flipflop():
+    if not EXTRACTED_FLIPFLOP.is_file():
+        pytest.fail(f"{EXTRACTED_FLIPFLOP} missing: run make first")
+    return EXTRACTED_FLIPFLOP
+
+
+def one_point_bench(netlist=None, **index):
     settings = copy.deepcopy(characterise.load_settings())
     settings["index"] |= {"slew": [0.0966, 0.174], "load": [0.0234, 0.039]} | index
     settings["midpoint"] = {"slew": 0.174, "load": 0.039}
-    return flipflop.FlipFlopBench("sedff_t1_1", runner.load_corners()["tt"], schematic(), settings)
+    return flipflop.FlipFlopBench("sedff_t1_1", runner.load_corners()["tt"], netlist or schematic(), settings)
 
 
-def plain(tmp_path, name: str, body: list, names: list) -> dict:
+def plain(tmp_path, name: str, body: list, names: list, netlist=None, options: str = "klu method=gear") -> dict:
     """Values from a deck written apart from the characteriser's.
 
-    The deck solves with KLU as the characteriser and sign-off do. The
+    The deck solves with KLU as the characteriser and sign-off do, and
+    options replaces the solver options: on the extracted netlist the
+    default tolerances put the release with D turning at the CNF 50 %
+    point 2.1 % off the characteriser's 242.7 ps. The
     default solver leaves a flip-flop's power-up state elsewhere, and a
     PDH written to 0 through its PMOS then sat at 0.42 V instead of
     0.20 V, which moved CK to SCO_PDH by 14 %. It steps at 2 ps with a
@@ -931,8 +944,9 @@ def plain(tmp_path, name: str, body: list, names: list) -> dict:
     source breakpoint.
     """
     corner = runner.load_corners()["tt"]
-    deck = "\n".join([f"* plain {name}", f".lib {runner.models_path()} {corner.section}", f".include {schematic()}",
-                      ".temp 25", ".option klu method=gear", "vvdd vdd 0 1.2", "vvss vss 0 0", "vse se 0 0", "vseb seb 0 1.2",
+    deck = "\n".join([f"* plain {name}", f".lib {runner.models_path()} {corner.section}",
+                      f".include {netlist or schematic()}",
+                      ".temp 25", f".option {options}", "vvdd vdd 0 1.2", "vvss vss 0 0", "vse se 0 0", "vseb seb 0 1.2",
                       "xdut ck d se seb sci sci cnf q sco_pdh sco_ndh vdd vss sedff_t1_1", *body, ".end"]) + "\n"
     folder = tmp_path / name
     return runner.parse_measurements(runner.ngspice(folder, runner.write_deck(folder, deck)), names)
@@ -965,29 +979,39 @@ def test_clock_to_outputs_against_a_plain_deck(tmp_path):
         assert rows[0][f"{net}_cell_fall"] == pytest.approx(values[f"{net}_fall"] / NS, rel=0.02)
     # SCO_PDH falls through the NMOS side of its buffer, far slower than it rises
     assert values["sco_pdh_fall"] > 1.5 * values["sco_pdh_rise"]
-    # PDH holding 0 sits 0.197 V 4 ns after a write and rests near 0.23 V on the schematic at tt
-    assert rested[state]["pdh"] > fresh[state]["pdh"] + 0.01
+    # PDH written to 0 over 1 through its PMOS sits at 0.43 V 6 ns later and
+    # rests near 0.23 V on the schematic at tt
+    assert fresh[state]["pdh"] > rested[state]["pdh"] + 0.1
 
 
-def test_release_against_a_plain_deck(tmp_path):
+@pytest.mark.parametrize("turn", [None, 0.0])
+def test_release_against_a_plain_deck(tmp_path, turn):
     # Clock tables this fast give the least settle time, 2 ns. L = S is
     # written at 1 ns, CNF rises at 4 ns, CK shifts the other bit in at
     # 6 ns and falls at 8 ns, D and SCI turn against S at 9 ns, and CNF
     # falls at 10 ns with a ramp of 0.161 ns: Q rises in copy a and falls
-    # in copy b.
-    bench = one_point_bench()
+    # in copy b. With a turn of 0, D and SCI turn at 10.0805 ns, the 50 %
+    # point of CNF, too late to slow Q as the turn at 9 ns does. The
+    # master's swing reaches the slave through the extracted wiring, so
+    # both run on the extracted netlist, where the turn at 9 ns made Q
+    # rise 268.7 ps after CNF against 236.9 ps with the turn at 10.0805 ns
+    # (a history bench run at 0.0966 ns and 23.4 fF); on the schematic
+    # both gave 250.7 ps.
+    bench = one_point_bench(extracted_flipflop())
     fast = {"cell_rise": [[0.1, 0.1]] * 2, "cell_fall": [[0.1, 0.1]] * 2,
             "rise_transition": [[0.05, 0.05]] * 2, "fall_transition": [[0.05, 0.05]] * 2}
     clock = {"tables": {pin: fast for pin in flipflop.OUTPUTS}}
     assert flipflop.settle_time(bench, clock, 0.0234) == pytest.approx(2 * NS)
     rows, _ = flipflop.release_fresh(bench, tmp_path, settled_states(bench, tmp_path, flipflop.RELEASE_STATES), clock,
-                                     0.0)
+                                     0.0, None if turn is None else turn * NS)
+    middle = 9.0 if turn is None else 10.0805 - turn
+    early, late = f"{middle - 0.0155:.4f}n", f"{middle + 0.0155:.4f}n"
     copies = []
     for copy_name, first, second in (("a", 0, 1.2), ("b", 1.2, 0)):
-        copies += [f"vd_{copy_name} d_{copy_name} 0 pwl(0 {first} 4.5n {first} 4.531n {second} 8.9845n {second} "
-                   f"9.0155n {first})",
-                   f"vsci_{copy_name} sci_{copy_name} 0 pwl(0 {second} 4.5n {second} 4.531n {first} 8.9845n {first} "
-                   f"9.0155n {second})",
+        copies += [f"vd_{copy_name} d_{copy_name} 0 pwl(0 {first} 4.5n {first} 4.531n {second} {early} {second} "
+                   f"{late} {first})",
+                   f"vsci_{copy_name} sci_{copy_name} 0 pwl(0 {second} 4.5n {second} 4.531n {first} {early} {first} "
+                   f"{late} {second})",
                    f"x{copy_name} ck d_{copy_name} se seb sci_{copy_name} sci_{copy_name} cnf q_{copy_name} "
                    f"p_{copy_name} n_{copy_name} vdd vss sedff_t1_1",
                    *(f"c{net}_{copy_name} {net}_{copy_name} 0 23.4f" for net in ("q", "p", "n"))]
@@ -996,17 +1020,22 @@ def test_release_against_a_plain_deck(tmp_path):
         "vcnf cnf 0 pwl(0 0 4n 0 4.031n 1.2 10n 1.2 10.161n 0)",
         "vd d 0 0", "vsci sci 0 0", ".tran 2p 12n 0 20p",
         ".meas tran up trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_a) val=0.6 td=9.9n rise=1",
-        ".meas tran down trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_b) val=0.6 td=9.9n fall=1"], ["up", "down"])
+        ".meas tran down trig v(cnf) val=0.6 td=9.9n fall=1 targ v(q_b) val=0.6 td=9.9n fall=1"], ["up", "down"],
+        extracted_flipflop(), "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09")
     assert rows[0]["cell_rise"] == pytest.approx(values["up"] / NS, rel=0.02)
     assert rows[0]["cell_fall"] == pytest.approx(values["down"] / NS, rel=0.02)
+    # The two times of D give apart by more than the tolerance
+    assert (rows[0]["cell_rise"] * NS < 0.25e-9) is (turn == 0.0)
 
 
 def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
     # At the setup that the fresh search found, each output lies within
     # 10 % of its settled CK delay; at the largest margin that it saw
-    # fail, one does not. Two 2 ns pulses write 0, as the characteriser's
-    # fresh state does, and the measured edge comes 4.231 ns after the
-    # last one falls, at 11.231 ns. The table is at least that setup.
+    # fail, one does not. Two 2 ns pulses write 1 and then 0, as the
+    # characteriser's fresh state does, and the session starts at 11 ns,
+    # when the fresh state is read. Its CK edge comes the lead (0.2 ns and
+    # a ramp of 0.031 ns) and the settled margin (1 ns and two ramps)
+    # later, at 12.293 ns, in every run. The table is at least that setup.
     bench = one_point_bench(constraint_slew=[0.0186])
     case = flipflop.Case("data", "setup", "rise")
     states = [instance.state for instance, _ in case.instances()]
@@ -1020,7 +1049,7 @@ def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
     assert found["table"][0][0] >= value
     ramp = 0.0186 / 0.6
     nets = ("q", "sco_pdh", "sco_ndh")
-    edge = 11.231
+    edge = 11.0 + 0.2 + ramp + 1.0 + 2 * ramp
 
     def run(margin, name, measures, names):
         data = edge - margin
@@ -1028,7 +1057,8 @@ def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
             f"vck ck 0 pwl(0 0 {1 - ramp / 2:.6f}n 0 {1 + ramp / 2:.6f}n 1.2 {3 - ramp / 2:.6f}n 1.2 "
             f"{3 + ramp / 2:.6f}n 0 {5 - ramp / 2:.6f}n 0 {5 + ramp / 2:.6f}n 1.2 {7 - ramp / 2:.6f}n 1.2 "
             f"{7 + ramp / 2:.6f}n 0 {edge - ramp / 2:.6f}n 0 {edge + ramp / 2:.6f}n 1.2)",
-            f"vd d 0 pwl(0 0 {data - ramp / 2:.6f}n 0 {data + ramp / 2:.6f}n 1.2)", "vsci sci 0 1.2", "vcnf cnf 0 0",
+            f"vd d 0 pwl(0 1.2 {3.5 - ramp / 2:.6f}n 1.2 {3.5 + ramp / 2:.6f}n 0 {data - ramp / 2:.6f}n 0 "
+            f"{data + ramp / 2:.6f}n 1.2)", "vsci sci 0 1.2", "vcnf cnf 0 0",
             "cq q 0 1f", "cp sco_pdh 0 1f", "cn sco_ndh 0 1f", f".tran 2p {edge + 3:.6f}n 0 20p", *measures], names)
 
     settled = run(1.0 + 2 * ramp, "settled", [
@@ -1040,3 +1070,114 @@ def test_flipflop_setup_of_rising_d_against_a_plain_deck(tmp_path):
                      [f"{kind}_{net}" for kind in ("end", "limit") for net in nets])
         captured = all(values[f"end_{net}"] > 0.9 * VDD and values[f"limit_{net}"] >= 0.5 * VDD for net in nets)
         assert captured is works, (name, margin, values)
+
+
+# ------------------------------------------------------------------------
+# Release with D turning, and writes through the selected input
+# ------------------------------------------------------------------------
+
+def test_settle_writes_through_the_input_that_se_selects():
+    scan, starts, read = flipflop.settle_schedule(flipflop.State(d=0, se=1, s=1))
+    assert scan[flipflop.SCAN_P] == scan[flipflop.SCAN_N] == [(3.5, 1), (7.5, 1)]
+    assert starts[flipflop.SCAN_P] == 0 and read == 11.0
+    assert flipflop.DATA not in scan and flipflop.SELECT not in scan
+
+
+def test_settle_flips_every_bit_it_writes():
+    # L = 1 and S = 0: 0 at 1 ns over the power-up bit, 1 at 5 ns over it,
+    # then with CNF high 0 into S at 9 ns; CK ends high for a CK-high state
+    data, starts, read = flipflop.settle_schedule(flipflop.State(ck=1, cnf=1, d=1, s=0, l=1))
+    assert starts[flipflop.DATA] == 0 and data[flipflop.DATA] == [(3.5, 1), (8.0, 0), (11.5, 1)]
+    assert data[flipflop.CLOCK] == [(1.0, 1), (3.0, 0), (5.0, 1), (7.0, 0), (9.0, 1)]
+    assert data[flipflop.SPLIT] == [(7.5, 1)] and read == 15.0
+    assert flipflop.SCAN_P not in data
+    same, starts, _ = flipflop.settle_schedule(flipflop.State(d=1, s=0))
+    assert starts[flipflop.DATA] == 1 and same[flipflop.DATA] == [(3.5, 0), (7.5, 1)]
+    assert same[flipflop.CLOCK][-1] == (7.0, 0) and same[flipflop.SPLIT] == [(7.5, 0)]
+
+
+def test_release_sessions_are_named_by_history_and_turn():
+    assert flipflop.release_name("fresh", None) == "release_fresh"
+    assert flipflop.release_name("fresh", 0.35 * NS) == "release_fresh_turn_350ps"
+    bench = one_point_bench()
+    assert flipflop.release_turns(bench) == pytest.approx(
+        [turn * NS for turn in characterise.load_settings()["flipflop"]["data_turns"]])
+
+
+def release_parts(bench, slowest: str, largest: str) -> dict:
+    """Release rows of every session, 1 ns and 1 pJ, with one session slower and one larger."""
+    points = len(flipflop.grid(bench))
+    parts = {}
+    for name in flipflop.release_names(bench):
+        row = {key: 1.0 for key in flipflop.RELEASE_DELAYS + flipflop.RELEASE_ENERGIES}
+        if name == slowest:
+            row |= {key: 2.0 for key in flipflop.RELEASE_DELAYS}
+        if name == largest:
+            row |= {key: 3.0 for key in flipflop.RELEASE_ENERGIES}
+        parts[name] = {"rows": [row | {"slew": slew, "load": load} for slew, load in flipflop.grid(bench)],
+                       "steps": points}
+    return parts
+
+
+@pytest.mark.parametrize("slowest", ["release_fresh_turn_500ps", "release_rested", "release_fresh_turn_0ps"])
+def test_release_table_takes_the_slowest_session(slowest):
+    bench = one_point_bench()
+    tables = flipflop.release_table(bench, release_parts(bench, slowest, "release_fresh"))["tables"]["Q"]
+    assert all(value == 2.0 for key in flipflop.RELEASE_DELAYS for row in tables[key] for value in row)
+
+
+@pytest.mark.parametrize("largest, taken", [("release_rested", 3.0), ("release_fresh", 3.0),
+                                            ("release_fresh_turn_200ps", 1.0)])
+def test_release_energy_comes_from_d_steady(largest, taken):
+    # A D edge inside the window would add the master's write to CNF's energy
+    bench = one_point_bench()
+    tables = flipflop.release_table(bench, release_parts(bench, "release_fresh", largest))["tables"]["Q"]
+    assert all(value == taken for key in flipflop.RELEASE_ENERGIES for row in tables[key] for value in row)
+
+
+def test_release_table_without_a_session_fails():
+    bench = one_point_bench()
+    parts = release_parts(bench, "release_fresh", "release_fresh")
+    del parts["release_fresh_turn_700ps"]
+    with pytest.raises(flipflop.CharError, match="no rows of release_fresh_turn_700ps"):
+        flipflop.release_table(bench, parts)
+
+
+def test_release_table_with_a_missing_value_fails():
+    bench = one_point_bench()
+    parts = release_parts(bench, "release_fresh", "release_fresh")
+    parts["release_fresh_turn_350ps"]["rows"][3]["cell_rise"] = None
+    with pytest.raises(flipflop.CharError, match="in a history"):
+        flipflop.release_table(bench, parts)
+
+
+# ------------------------------------------------------------------------
+# Sessions that wait for others
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_run_when_ready_starts_each_item_after_what_it_needs(order):
+    needs = {"a": (), "b": ("a",), "c": ("a", "b")}
+    done, started = {}, []
+
+    def work(item):
+        started.append((item, sorted(done)))
+        return item.upper()
+
+    runner.run_when_ready(work, list(order), lambda item: all(need in done for need in needs[item]),
+                          lambda item, result: done.__setitem__(item, result), 2)
+    assert done == {"a": "A", "b": "B", "c": "C"}
+    assert dict(started) == {"a": [], "b": ["a"], "c": ["a", "b"]}
+
+
+def test_run_when_ready_refuses_an_item_that_never_starts():
+    with pytest.raises(runner.SimError, match="1 runs wait"):
+        runner.run_when_ready(lambda item: item, ["a", "b"], lambda item: item == "a", lambda item, result: None, 2)
+
+
+def test_run_when_ready_passes_on_a_failed_run():
+    def work(item):
+        raise runner.SimError(f"{item} failed")
+
+    with pytest.raises(runner.SimError, match="a failed"):
+        runner.run_when_ready(work, ["a"], lambda item: True, lambda item, result: None, 2)

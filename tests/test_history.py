@@ -111,6 +111,54 @@ def test_listed_case_that_passes_fails():
                               {"sedff_t1_1:ss/ck_high_pulse": "known"})
 
 
+def clock_library(tmp_path, delays: dict):
+    """Made-up Liberty whose CK arcs give each output one delay and one transition (ns) at every point."""
+    pins = ""
+    for pin, (delay, transition) in delays.items():
+        tables = "".join(f'        {kind} (t) {{\n          index_1 ("0.0186, 0.5");\n          index_2 ("0.0234, 0.1");\n'
+                         f'          values ("{value}, {value}", "{value}, {value}");\n        }}\n'
+                         for kind, value in (("cell_rise", delay), ("cell_fall", delay),
+                                             ("rise_transition", transition), ("fall_transition", transition)))
+        pins += (f'    pin ({pin}) {{\n      timing () {{\n        related_pin : "CK";\n'
+                 f'        timing_type : rising_edge;\n{tables}      }}\n    }}\n')
+    path = tmp_path / "clock.lib"
+    path.write_text(f"library (nokit) {{\n  cell (c) {{\n{pins}  }}\n}}\n")
+    return history.cell_group(path, "c")[1]
+
+
+@pytest.mark.parametrize("slow", ["Q", "SCO_NDH"])
+def test_settle_is_four_delays_and_five_transitions_of_the_slowest_arc(tmp_path, slow):
+    delays = {pin: (0.1, 0.05) for pin in ("Q", "SCO_PDH", "SCO_NDH")} | {slow: (0.6, 0.2)}
+    assert history.settle_ns(clock_library(tmp_path, delays), 0.0186, 0.0234) == pytest.approx(4 * 0.6 + 5 * 0.2)
+    fast = {pin: (0.1, 0.05) for pin in ("Q", "SCO_PDH", "SCO_NDH")}
+    assert history.settle_ns(clock_library(tmp_path, fast), 0.0186, 0.0234) == 2.0
+
+
+def test_settle_without_an_output_arc_fails(tmp_path):
+    with pytest.raises(history.HistoryError, match="no pin SCO_NDH"):
+        history.settle_ns(clock_library(tmp_path, {"Q": (0.1, 0.05), "SCO_PDH": (0.1, 0.05)}), 0.0186, 0.0234)
+
+
+def test_release_refuses_a_turn_before_the_shift(tmp_path):
+    cell = clock_library(tmp_path, {pin: (0.1, 0.05) for pin in ("Q", "SCO_PDH", "SCO_NDH")})
+    corner = history.load_corners()["tt"]
+    with pytest.raises(history.HistoryError, match="cannot turn"):
+        history.release_late_data(corner, Path("unused.spice"), tmp_path, cell, 6.0)
+
+
+@pytest.mark.parametrize("found, passed", [
+    ({"q_a": 0.1099, "sco_pdh_b": 0.0}, True),
+    ({"q_a": 0.1101, "sco_pdh_b": 0.0}, False),
+    ({"q_a": None, "sco_pdh_b": 0.0}, False),
+    ({"q_a": 0.1, "sco_pdh_b": 0.1199}, True),
+    ({"q_a": 0.1, "sco_pdh_b": 0.1201}, False),
+])
+def test_two_copies_judged_against_delay_and_glitch(found, passed):
+    # q_a switches with a 100 ps reference; sco_pdh_b stays, 10 % of 1.2 V
+    corner = history.load_corners()["tt"]
+    assert history.judged(found, {"q_a": 0.1}, corner) is passed
+
+
 def test_unknown_case_fails():
     with pytest.raises(history.HistoryError, match="unknown case"):
         history.run_case("sehlat_1:tt/nokit")
@@ -122,12 +170,12 @@ def test_unknown_case_fails():
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    """Every case, run five at a time."""
+    """Every case, run eight at a time."""
     for library in history.LIBRARIES.values():
         if not library.is_file():
             pytest.fail(f"{library} missing: run make first")
     build = tmp_path_factory.mktemp("history")
-    found = run_pool(lambda name: history.run_case(name, build=build), list(history.CASES), 5)
+    found = run_pool(lambda name: history.run_case(name, build=build), list(history.CASES), 8)
     return dict(zip(history.CASES, found))
 
 

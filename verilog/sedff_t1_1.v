@@ -56,20 +56,20 @@ module sedff_t1_1 (CK, D, SE, SEB, SCI_PDH, SCI_NDH, CNF, Q, SCO_PDH, SCO_NDH);
 		(posedge CK => (Q : int_next)) = (0.504803:0.504803:0.805867, 0.50827:0.50827:0.800363);
 		(posedge CK => (SCO_PDH : int_next)) = (0.325907:0.325907:0.498137, 0.850164:0.850164:1.55921);
 		(posedge CK => (SCO_NDH : int_next)) = (0.727899:0.727899:1.28762, 0.436971:0.436971:0.692449);
-		(negedge CNF => (Q : int_state_S)) = (0.263308:0.263308:0.435237, 0.256598:0.256598:0.406359);
-		$setuphold (posedge CK, posedge D, 0.195:0.195:0.32625, -0.12:-0.07:-0.07, notifier);
-		$setuphold (posedge CK, negedge D, 0.1425:0.1425:0.25, -0.02875:-0.0175:-0.0175, notifier);
-		$setuphold (posedge CK, posedge SE, 0.2025:0.2025:0.3325, -0.0375:-0.02375:-0.02375, notifier);
-		$setuphold (posedge CK, negedge SE, 0.2075:0.2075:0.3425, -0.03125:-0.02:-0.02, notifier);
-		$setuphold (posedge CK, posedge SEB, 0.2075:0.2075:0.3425, -0.03125:-0.02:-0.02, notifier);
-		$setuphold (posedge CK, negedge SEB, 0.2025:0.2025:0.3325, -0.0375:-0.02375:-0.02375, notifier);
-		$setuphold (posedge CK, posedge SCI_PDH, 0.195:0.195:0.32625, -0.12:-0.07:-0.07, notifier);
-		$setuphold (posedge CK, negedge SCI_PDH, 0.13375:0.13375:0.25, -0.02875:-0.01625:-0.01625, notifier);
-		$setuphold (posedge CK, posedge SCI_NDH, 0.195:0.195:0.32625, -0.12:-0.07:-0.07, notifier);
-		$setuphold (posedge CK, negedge SCI_NDH, 0.13375:0.13375:0.25, -0.02875:-0.01625:-0.01625, notifier);
-		$setuphold (posedge CK, posedge CNF, -0.375:-0.25625:-0.25625, 0.32625:0.32625:0.5075, notifier_L);
+		(negedge CNF => (Q : int_state_S)) = (0.282659:0.282659:0.47128, 0.266559:0.266559:0.42788);
+		$setuphold (posedge CK, posedge D, 0.19375:0.19375:0.32625, -0.12:-0.07125:-0.07125, notifier);
+		$setuphold (posedge CK, negedge D, 0.14125:0.14125:0.24875, -0.02875:-0.0175:-0.0175, notifier);
+		$setuphold (posedge CK, posedge SE, 0.20125:0.20125:0.3325, -0.03875:-0.02375:-0.02375, notifier);
+		$setuphold (posedge CK, negedge SE, 0.20625:0.20625:0.3425, -0.03125:-0.02:-0.02, notifier);
+		$setuphold (posedge CK, posedge SEB, 0.20625:0.20625:0.3425, -0.03125:-0.02:-0.02, notifier);
+		$setuphold (posedge CK, negedge SEB, 0.20125:0.20125:0.3325, -0.03875:-0.02375:-0.02375, notifier);
+		$setuphold (posedge CK, posedge SCI_PDH, 0.19375:0.19375:0.32625, -0.12:-0.07:-0.07, notifier);
+		$setuphold (posedge CK, negedge SCI_PDH, 0.14125:0.14125:0.2475, -0.02875:-0.0175:-0.0175, notifier);
+		$setuphold (posedge CK, posedge SCI_NDH, 0.19375:0.19375:0.32625, -0.12:-0.07:-0.07, notifier);
+		$setuphold (posedge CK, negedge SCI_NDH, 0.14125:0.14125:0.2475, -0.02875:-0.0175:-0.0175, notifier);
+		$setuphold (posedge CK, posedge CNF, -0.38:-0.25:-0.25, 0.32625:0.32625:0.5075, notifier_L);
 		$width (posedge CK, 0.58125:0.58125:1.11625, 0, notifier);
-		$width (negedge CK, 0.29375:0.29375:0.50375, 0, notifier);
+		$width (negedge CK, 0.3:0.3:0.4975, 0, notifier);
 	endspecify
 
 endmodule

@@ -98,7 +98,7 @@ The flip-flop benches have one command each in benches/ (capture.py, scan_shift.
 
 ## 7 Characterisation
 
-The characteriser char/characterise.py simulates the netlist that `signoff extract` writes to build/extracted/, which is the netlist that sign-off's arcs check simulates, with the kit's models at tt and ss. Every table and every search runs in one ngspice session. ngspice starts once on a deck whose sources are set by parameters, and the characteriser steps it through its pipe with alterparam, reset and tran, so the start-up is paid once. Each session has its own folder under build/char/CELL/CORNER/ with the kit's .spiceinit and `set num_threads=1`, and a pool runs as many sessions as the machine has cores. A held state is set by .ic, either at the node levels that a real write leaves a few ns later (fresh), taken from one short batch run per state, or at the DC point of the state, where PDH and NDH have stopped moving (rested), with the holding latch pinned at its rails by sources. PDH and NDH are written through one pass device and keep moving for microseconds after a write, and every table is taken at both ends of that history. A delay, transition or energy is the larger of a session whose first edge writes over a rested bit and one whose second edge writes over a bit written one window before, and a constraint or pulse width is the larger of the fresh and the rested start. Inputs are straight ramps, delays are taken at 50 % of VDD and slews from 20 % to 80 %, and the solver options are those of sign-off's decks, with a time step of 1/200 of the edge window.
+The characteriser char/characterise.py simulates the netlist that `signoff extract` writes to build/extracted/, which is the netlist that sign-off's arcs check simulates, with the kit's models at tt and ss. Every table and every search runs in one ngspice session. ngspice starts once on a deck whose sources are set by parameters, and the characteriser steps it through its pipe with alterparam, reset and tran, so the start-up is paid once. Each session has its own folder under build/char/CELL/CORNER/ with the kit's .spiceinit and `set num_threads=1`, and a pool runs as many sessions as the machine has cores. A held state is set by .ic, either at the node levels that a real write leaves a few ns later (fresh), taken from one short batch run per state that writes through the input that SE selects, or at the DC point of the state, where PDH and NDH have stopped moving (rested), with the holding latch pinned at its rails by sources. PDH and NDH are written through one pass device and keep moving for microseconds after a write, and every table is taken at both ends of that history. A delay, transition or energy is the larger of a session whose first edge writes over a rested bit and one whose second edge writes over a bit written one window before, and a constraint or pulse width is the larger of the fresh and the rested start. Inputs are straight ramps, delays are taken at 50 % of VDD and slews from 20 % to 80 %, and the solver options are those of sign-off's decks, with a time step of 1/200 of the edge window.
 
 The figures are defined as follows.
 
@@ -123,32 +123,40 @@ A flip-flop is characterised the same way, with the figures below in place of th
 | Figure | Definition |
 |---|---|
 | CK to Q, SCO_PDH and SCO_NDH delay, transition and energy | CK rises with CNF low and D opposite to the stored bit, kit's 7 by 7 index |
-| CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell, and from the DC point with S shifted in |
-| setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together |
+| CNF to Q delay, transition and energy | L opposite to S, CK low, CNF falls one settle time after CK fell, and from the DC point with S shifted in; each start with D steady, and the release after a shift once more with D and SCI turning against S at each of 0, 0.2, 0.35, 0.5, 0.7 and 1 ns before the 50 % point of CNF; the slowest delay and transition of all, and the energy of the two with D steady |
+| setup and hold of D, of SE with SEB, of SCI_PDH with SCI_NDH | smallest margin to the rising CK at which every output ends at the right bit, each switching output within 10 % of its settled delay and every other output moving less than 10 % of VDD, 3 by 3 for D and 2 by 2 for the pairs, each pair switched together. The settled delay comes from a run with the pins moved far from CK, and the CK edge sits at one time in every run of a start |
 | setup and hold of CNF | rising CNF only, against the rising CK: setup keeps L while S is written, hold lets Q take the new S within 10 % of its settled delay |
-| pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of the delay after a 3 ns pulse |
+| pulse width of CK | shortest high and low pulse after which every output takes the new bit within 10 % of the delay after a 3 ns pulse, with the rising CK edge at one time in every run of a start |
 | leakage | eight states with CNF low, since DH has no DC point while CNF is high, settled as for the latch |
 
-The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans at most 3478 session steps a corner, and each step costs 1.2 to 2 s of CPU against 0.35 s for the latch.
+The settle time is four delays plus five transitions of the slowest CK arc at that load, and at least 2 ns. A release of CNF sooner after a shift is slower than the table says, because DS has not settled. The tables bound a D edge up to the 50 % point of CNF; a D edge later than that is not simulated. SE must store either level, so a constraint step on SE runs two copies of the cell. A flip-flop plans at most 3778 session steps a corner, and each step costs 1.2 to 4 s of CPU against 0.35 s for the latch.
 
-The table below gives the figures of the `make liberty` run that wrote the committed Liberty files, on 8 cores shared with other simulations.
+The table below gives the figures of the `make liberty` run that wrote the committed Liberty files, on 8 cores with no other simulation running.
 
 | Figure | sehlat_1 tt | sehlat_1 ss | sedff_t1_1 tt | sedff_t1_1 ss |
 |---|---|---|---|---|
-| steps | 882 | 915 | 1384 | 1616 |
+| steps | 882 | 915 | 1928 | 1983 |
 | mid-point check at 0.0576 ns and 0.0122 pF, table against ngspice | -4.66 % to +0.20 % | -4.44 % to -0.05 % | -10.05 % to +2.32 % | -10.69 % to +2.24 % |
 
-Both cells at both corners took 845.0 s of wall time and 4042.6 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.7 % below ngspice for the latch, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. The largest errors of the flip-flop are the CK to Q transitions, about -10 %, and CNF to Q lies about -6 % off, both from the same cause. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs. It simulates one history of the stored bit, a write shortly before the edge, so at ss it finds the CK to Q fall of sedff_t1_1 6 to 11 % and its CK to SCO_PDH rise 5.1 % above its own runs, where the table holds the slower rested bit. Those items stand on signoff/pending with a 'tool:' reason, and the history bench below stands in for them.
+Both cells at both corners took 1513.6 s of wall time and 10031.3 s of ngspice CPU time. At the mid-point the interpolated delays lie up to 4.7 % below ngspice for the latch, which is the error of the kit's index between its points (design review, finding R5) and is reported, not corrected. The largest errors of the flip-flop are the CK to Q transitions, about -10 %, and CNF to Q lies 6 to 9 % below, both from the same cause. Sign-off's arcs check compares one grid point of every table, the constraints, capacitances, energies and leakage with its own ngspice runs. It simulates one history of the stored bit, a write shortly before the edge, so at ss it finds the CK to Q fall of sedff_t1_1 6 to 11 % and its CK to SCO_PDH rise 5.1 % above its own runs, where the table holds the slower rested bit. It simulates the release with D steady, so it finds CNF to Q 6 to 12 % and its transition 6 to 10 % above its runs at both corners, where the table holds the slower release after a late D edge. Those items stand on signoff/pending with a 'tool:' reason, and the history bench below stands in for them.
 
-benches/history.py checks five figures against the built Liberty after histories that the characteriser does not set up, each within 5 % or 2 ps (5 % for the energy), and `make test` runs it. The table gives its run on the extracted netlists and the Liberty of the characterisation above.
+benches/history.py checks thirteen figures against the built Liberty after histories that the characteriser does not set up, each within 5 % or 2 ps (5 % for an energy), and `make test` runs it. Its decks set the charge tolerance of the characteriser, 1e-16 C. The table gives its run on the extracted netlists and the Liberty of the characterisation above. A clocked start is a bit written over its complement by a CK edge 6 ns before the measured one, and a rested start the DC point that .nodeset reaches from the levels of that run, with no node pinned.
 
 | Case | Simulated | Liberty |
 |---|---|---|
-| sedff_t1_1 at ss, CK to Q fall at 0.0186 ns and 1 fF, after Q held 1 for 10 us with CK at 100 MHz and D steady | 557.8 ps | 568.9 ps |
-| sedff_t1_1 at ss, CK to SCO_PDH rise at 0.0186 ns and 23.4 fF, after a 0 held for 10 us in the same way | 468.4 ps | 462.2 ps |
-| sehlat_1 at tt, hold of a rising D at 0.0186 ns against GATE at 2.5074 ns, GATE opened 5 ns before the close | 267.6 ps | 260.0 ps |
-| sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, the larger of a write 4 ns and 10 us before | 40.6 fJ | 41.7 fJ |
-| sedff_t1_1 at ss, shortest CK high pulse at 0.0186 ns writing both bits, the larger of a write 4 ns and 2 us before | 1093.0 ps | 1116.2 ps |
+| sedff_t1_1 at ss, CK to Q fall at 0.0186 ns and 1 fF, after Q held 1 for 10 us with CK at 100 MHz and D steady | 559.8 ps | 568.9 ps |
+| sedff_t1_1 at ss, CK to SCO_PDH rise at 0.0186 ns and 23.4 fF, after a 0 held for 10 us in the same way | 460.2 ps | 462.2 ps |
+| sehlat_1 at tt, hold of a rising D at 0.0186 ns against GATE at 2.5074 ns, GATE opened 5 ns before the close | 262.7 ps | 260.0 ps |
+| sedff_t1_1 at ss, CK to Q rise energy at 0.6408 ns and 108 fF, the larger of a write 4 ns and 10 us before | 41.1 fJ | 41.7 fJ |
+| sedff_t1_1 at ss, shortest CK high pulse at 0.0186 ns writing both bits, the larger of a write 4 ns and 2 us before | 1112.3 ps | 1116.2 ps |
+| sedff_t1_1 at ss, CNF to Q rise at 0.0186 ns and 23.4 fF after a shift, D turned against S 0.5 ns before the CNF ramp | 435.5 ps | 436.4 ps |
+| the same, Q rise transition | 275.1 ps | 276.8 ps |
+| sedff_t1_1 at tt, setup of SCI_PDH and SCI_NDH falling at 0.0186 ns, clocked start | 144.5 ps | 141.2 ps |
+| sedff_t1_1 at ss, setup of D falling at 0.0186 ns, the larger of a clocked (254.7 ps) and a rested (215.4 ps) start | 254.7 ps | 248.8 ps |
+| sehlat_1 at ss, D to Q fall energy at 0.6408 ns and 108 fF, the larger of a D rise 4 ns and 10 us before | 16.7 fJ | 17.2 fJ |
+| sedff_t1_1 at ss, setup of a rising CNF at 0.0186 ns, the larger of a clocked (-365.2 ps) and a rested (-434.6 ps) start | -365.2 ps | -380.0 ps |
+| sedff_t1_1 at tt, hold of a rising CNF at 0.0186 ns, the larger of a clocked (297.2 ps) and a rested (323.8 ps) start | 323.8 ps | 326.2 ps |
+| sedff_t1_1 at ss, shortest CK low pulse at 0.0186 ns writing both bits, the larger of a clocked (499.7 ps) and a rested (469.8 ps) start | 499.7 ps | 497.5 ps |
 
 benches/cold.py compares the slow Liberty with the extracted sedff_t1_1 at ss devices, 1.08 V and 25 C, inside the library's conditions, and `make test` runs it. CK to SCO_PDH fall takes 3448.8 ps there against 1559.2 ps in the slow Liberty, and CK to SCO_NDH rise 2382.0 ps against 1287.6 ps, in its run against the Liberty above. Both cases are listed on signoff/pending, and design review Section 8 gives the cause and why the scan buffers alone cannot mend it.
 
