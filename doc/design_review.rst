@@ -444,7 +444,7 @@ Q is therefore lost sooner with CK running than with it stopped. The row brief:r
 
 A report on the Liberty of commit 432d09d named three faults of sedff_t1_1, with one energy of sehlat_1. The history bench gained a case for each fault, and every run below is on the extracted netlists with the kit's models.
 
-**CNF to Q after a late D edge.** With CK low the master is open, so a D edge flips it, and on the extracted netlist its swing reaches the slave's nodes through the wiring. The release tables took D turning halfway between the CK fall and the release, several ns before it. Case cnf_q_rise_late_d, CNF to Q rise at ss, 0.0186 ns and 23.4 fF with D turned 0.5 ns before the CNF ramp, gave 433.3 ps against 400.7 ps in that Liberty, and its transition 275.0 ps against 245.7 ps, in a run with the default solver tolerances that the bench then used; against the mended Liberty, with the charge tolerance of 1e-16 C, they give 435.5 ps against 436.4 ps and 275.1 ps against 276.8 ps. A sweep made for this note with the bench's release deck and the default tolerances at ss (slews 0.0186 to 2.5074 ns, 1 fF to 300 fF, D from the CNF 50 % point to 4 ns before the ramp) found the slowest release with D turning 0.45 to 0.6 ns before a fast ramp and inside a slow one, between 0 and 0.6 ns before the 50 % point; at 0.0186 ns and 23.4 fF, D turning at the 50 % point gave 342.3 ps. On the schematic at tt, 0.0966 ns and 23.4 fF, D turning 1 ns before the ramp and at the 50 % point both gave 250.7 ps, against 268.7 ps and 236.9 ps on the extracted netlist, so the coupling is in the layout. The CNF to Q tables now take, besides both starts with D steady, the release after a shift with D turning against S at each of 0, 0.2, 0.35, 0.5, 0.7 and 1 ns before the 50 % point of CNF (char/settings.toml, data_turns), each a session of its own. Delays and transitions are the slowest of all the sessions; the energy comes from the sessions with D steady, since a D edge inside the window would add the master's write. A first mended run also turned D from the rested start at the same six times; none of those sessions came more than 0.1 % above the slowest fresh one at any point at tt or ss, and their twelve sessions took 1502 s of the pool's time, so they are not run. Dropping any two of the six fresh times instead would have lowered some point by 0.5 to 5.6 %. A second sweep at tt against the mended Liberty, with the characteriser's solver options and D at 17 times from the 50 % point to 0.7 ns before the ramp at 0.0186, 0.174, 0.6408 and 1.263 ns and 1 fF and 64.8 fF, found the tables within 0.7 % of the slowest delay and 1.8 % of the slowest transition. Sign-off's arcs check simulates the release with D steady, and in the `make test` run of this change it found the mended CNF to Q tables 5.8 to 12.0 % and their transitions 5.8 to 10.2 % above its runs at tt and ss; those items stand on signoff/pending with a 'tool:' reason. Covered by the bench cases cnf_q_rise_late_d and cnf_q_rise_transition_late_d, which stand in for those items, the plain-deck release test with D turning at the 50 % point, and the unit tests of release_table.
+**CNF to Q after a late D edge.** With CK low the master is open, so a D edge flips it, and on the extracted netlist its swing reaches the slave's nodes through the wiring. The release tables took D turning halfway between the CK fall and the release, several ns before it. Case cnf_q_rise_late_d, CNF to Q rise at ss, 0.0186 ns and 23.4 fF with D turned 0.5 ns before the CNF ramp, gave 433.3 ps against 400.7 ps in that Liberty, and its transition 275.0 ps against 245.7 ps, in a run with the default solver tolerances that the bench then used; against the mended Liberty, with the charge tolerance of 1e-16 C, they give 435.5 ps against 436.4 ps and 275.1 ps against 276.8 ps. A sweep made for this note with the bench's release deck and the default tolerances at ss (slews 0.0186 to 2.5074 ns, 1 fF to 300 fF, D from the CNF 50 % point to 4 ns before the ramp) found the slowest release with D turning 0.45 to 0.6 ns before a fast ramp and inside a slow one, between 0 and 1.05 ns before the 50 % point; at 0.0186 ns and 23.4 fF, D turning at the 50 % point gave 342.3 ps. On the schematic at tt, 0.0966 ns and 23.4 fF, D turning 1 ns before the ramp and at the 50 % point both gave 250.7 ps, against 268.7 ps and 236.9 ps on the extracted netlist, so the coupling is in the layout. The CNF to Q tables now take, besides both starts with D steady, the release after a shift with D turning against S at each of 0, 0.2, 0.35, 0.5, 0.7 and 1 ns before the 50 % point of CNF (char/settings.toml, data_turns), each a session of its own. Delays and transitions are the slowest of all the sessions; the energy comes from the sessions with D steady, since a D edge inside the window would add the master's write. A first mended run also turned D from the rested start at the same six times; none of those sessions came more than 0.1 % above the slowest fresh one at any point at tt or ss, and their twelve sessions took 1502 s of the pool's time, so they are not run. Dropping any two of the six fresh times instead would have lowered some point by 0.5 to 5.6 %. A second sweep at tt against the mended Liberty, with the characteriser's solver options and D at 17 times from the 50 % point to 0.7 ns before the ramp at 0.0186, 0.174, 0.6408 and 1.263 ns and 1 fF and 64.8 fF, found the tables within 0.7 % of the slowest delay and 1.8 % of the slowest transition. Sign-off's arcs check simulates the release with D steady, and in the `make test` run of this change it found the mended CNF to Q tables 5.8 to 12.0 % and their transitions 5.8 to 10.2 % above its runs at tt and ss; those items stand on signoff/pending with a 'tool:' reason. Covered by the bench cases cnf_q_rise_late_d and cnf_q_rise_transition_late_d, which stand in for those items, the plain-deck release test with D turning at the 50 % point, and the unit tests of release_table.
 
 **Fresh starts that did not flip the bit.** The settle run that gives the fresh start held the selected input at L from the start, so where the operating point had chosen the same bit the two writes left PDH and NDH where they were, and the scan states wrote through D while SE was low. The fresh start of the SCI setup therefore settled CK to Q at 343.4 ps at tt, as the rested start did (343.7 ps), against 327.0 ps for the D setup whose power-up bit differed. Case setup_sci_fall_clocked, with the 1 stored by a CK edge 6 ns before, gave 148.6 ps against 133.8 ps in that Liberty, in a run with the default solver tolerances. The settle run now writes the complement of L first, then L over it, then with CNF high S over L, each through the input that SE selects (settle_schedule). The fresh SCI setup at tt is now 141.3 ps and its settled CK to Q 326.3 ps, and the clocked case gives 144.5 ps. PDH written to 0 over 1 through its PMOS now starts the fresh sessions at 0.43 V on the schematic at tt, where the old fresh start held 0.20 V, below the 0.23 V of the DC point. Covered by the bench case setup_sci_fall_clocked and the unit test that every bit is written over its complement.
 
